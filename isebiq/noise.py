@@ -1,0 +1,74 @@
+"""In-band noise of the sampled biquad from per-sample variances."""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+GRID_POINTS = 2001
+
+# int_bp and int_lp at f0 = 500 kHz, Q = 5, fs = 8 MHz
+D = 0.07553
+K1 = 0.38264
+K2 = 0.38264
+
+
+def _check_positive(name, value):
+    if not (np.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be finite and positive, got {value!r}")
+
+
+def biquad_transfers(d=D, k1=K1, k2=K2):
+    """Magnitudes of the transfers from eB and eL to B, as functions of f / fs."""
+    for name, value in (("d", d), ("k1", k1), ("k2", k2)):
+        _check_positive(name, value)
+
+    def denominator(z):
+        return z**2 - (2 - d - k1 * k2) * z + (1 - d)
+
+    def from_bp(f_over_fs):
+        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
+        return np.abs(z - 1) / np.abs(denominator(z))
+
+    def from_lp(f_over_fs):
+        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
+        return k1 / np.abs(denominator(z))
+
+    return from_bp, from_lp
+
+
+def inband_variance(variance_per_sample, transfer_mag, fs, f_lo, f_hi):
+    """Variance in f_lo..f_hi of white samples of the given variance through |H(f / fs)|."""
+    if not (np.isfinite(variance_per_sample) and variance_per_sample >= 0):
+        raise ValueError(f"variance must be finite and non-negative, got {variance_per_sample!r}")
+    _check_positive("fs", fs)
+    if not (0 <= f_lo < f_hi <= fs / 2):
+        raise ValueError(f"band {f_lo:g}..{f_hi:g} Hz must lie inside 0..fs/2")
+
+    f = np.linspace(f_lo, f_hi, GRID_POINTS)
+    gain = np.asarray(transfer_mag(f / fs), dtype=float)
+    if gain.shape != f.shape or not np.all(np.isfinite(gain)):
+        raise ValueError("transfer magnitude is not a finite vector over the band")
+    density = 2 * variance_per_sample / fs * gain**2
+    return float(np.sum((density[1:] + density[:-1]) * np.diff(f)) / 2)
+
+
+def ktc_variance(branches_farad, c25_farad, temp_c):
+    """kT/C variance per sample at one integrator's state, one side.
+
+    Every branch capacitor is sampled twice a period. C25 is not counted
+    because both its plates are switched and its charge is never reset.
+    """
+    branches = [float(c) for c in branches_farad]
+    if not branches:
+        raise ValueError("no branch capacitors")
+    for c in branches:
+        _check_positive("branch capacitance", c)
+    _check_positive("C25", c25_farad)
+    kelvin = temp_c + 273.15
+    _check_positive("absolute temperature", kelvin)
+    return 2 * BOLTZMANN * kelvin * sum(branches) / c25_farad**2
+
+
+def dynamic_range_db(total_rms, signal_rms=1 / (2 * np.sqrt(2))):
+    _check_positive("noise rms", total_rms)
+    _check_positive("signal rms", signal_rms)
+    return 20 * np.log10(signal_rms / total_rms)
