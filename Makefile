@@ -23,5 +23,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
+# whole biquad at typical: ring-down, f0 and Q, a plot
+sim: netlist
+	signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
+	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
+	@grep -E '^ *(f0_khz|q|ring_vpk) *=' build/sim.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/isebiq.toml
+
+check: test signoff
+
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=pa}
 T {unit pfet source} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
-L=0.15
+L=0.3
 W=8.0
 nf=1
 mult=1
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l8 sig_type=std_logic lab=vbn}
 T {cascode like the OTA} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
-L=0.15
-W=4
+L=0.3
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=na}
 T {cascode like the OTA} 560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
-L=0.5
-W=4
+L=1.0
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l20 sig_type=std_logic lab=pb}
 T {unit pfet, diode through M6} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6
-L=0.15
+L=0.3
 W=8.0
 nf=1
 mult=1
@@ -127,8 +127,8 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l24 sig_type=std_logic lab=vbp}
 T {cascode like the OTA} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7
-L=0.15
-W=4
+L=0.3
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l28 sig_type=std_logic lab=nb}
 T {cascode like the OTA} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M8
-L=0.5
-W=16
+L=1.0
+W=32
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 920 260 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l39 sig_type=std_logic lab=vbnc}
 T {unit pfet source} 860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M10
-L=2.5
+L=5.0
 W=4
 nf=1
 mult=1
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1220 260 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {long diode: sinks keep about 0.2 V} 1160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 260 0 0 {name=M11
-L=2.0
+L=2.2
 W=16
 nf=1
 mult=1
@@ -232,8 +232,8 @@ C {devices/lab_pin.sym} 1520 260 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l47 sig_type=std_logic lab=vbpc}
 T {long diode: sources keep about 0.2 V} 1460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M12
-L=0.15
-W=4
+L=0.3
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,8 +251,8 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=nd}
 T {cascode like the OTA} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M13
-L=0.5
-W=4
+L=1.0
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 620 520 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l59 sig_type=std_logic lab=pe}
 T {half unit} 560 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=M15
-L=0.15
+L=0.3
 W=4.0
 nf=1
 mult=1
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 920 520 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l63 sig_type=std_logic lab=vbcm}
 T {half of M2} 860 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16
-L=0.15
+L=0.3
 W=2.0
 nf=1
 mult=1
@@ -327,8 +327,8 @@ C {devices/lab_pin.sym} 1220 520 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l67 sig_type=std_logic lab=ne}
 T {half of M3} 1160 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M17
-L=0.5
-W=2.0
+L=1.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1520 520 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {half of M4: vbcm tracks vbn} 1460 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M18
-L=20
+L=10
 W=0.42
 nf=1
 mult=1
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l75 sig_type=std_logic lab=su}
-T {weak pull-up, about 1 uA} -40 830 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA} -40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M19
 L=0.5
 W=2

@@ -18,8 +18,8 @@ C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.5
-W=256
-nf=16
+W=320
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,9 +36,9 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=tail}
 T {tail: 16 bias units, 0.35 mA, SR 25 V/us into 7.1 pF} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
-L=0.15
-W=80
-nf=8
+L=0.18
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l8 sig_type=std_logic lab=foldn}
 T {input: short and wide for low Vov, vcmi 0.36 V at 1.62 V} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
-L=0.15
-W=80
-nf=8
+L=0.18
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 920 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l16 sig_type=std_logic lab=topp}
 T {top source: 8 bias units} 860 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5
-L=0.15
+L=0.3
 W=64
 nf=8
 mult=1
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l20 sig_type=std_logic lab=outp}
 T {pmos cascode: minimum L for a high fold pole} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6
-L=0.15
+L=0.3
 W=32
 nf=4
 mult=1
@@ -131,9 +131,9 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l24 sig_type=std_logic lab=foldp}
 T {nmos cascode: minimum L for a high fold pole} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7
-L=0.5
-W=32
-nf=8
+L=1.0
+W=72
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,9 +150,9 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {sink: 8 bias units from vbn} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M8
-L=0.5
-W=32
-nf=8
+L=1.0
+W=72
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 620 260 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l36 sig_type=std_logic lab=topn}
 T {top source: 8 bias units} 560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=M11
-L=0.15
+L=0.3
 W=64
 nf=8
 mult=1
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 920 260 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l40 sig_type=std_logic lab=outn}
 T {pmos cascode: minimum L for a high fold pole} 860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M12
-L=0.15
+L=0.3
 W=32
 nf=4
 mult=1
@@ -226,9 +226,9 @@ C {devices/lab_pin.sym} 1220 260 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l44 sig_type=std_logic lab=foldn}
 T {nmos cascode: minimum L for a high fold pole} 1160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M13
-L=0.5
-W=32
-nf=8
+L=1.0
+W=72
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,9 +245,9 @@ C {devices/lab_pin.sym} 1520 260 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {sink: 8 bias units from vbn} 1460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M14
-L=0.5
-W=32
-nf=8
+L=1.0
+W=72
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,3 @@
+Isebiq OTA noise per phase (test copy)
+R1 a 0 1k
+.end

@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from isebiq import noise
+
+FS = 8e6
+
+
+def test_white_through_unit_gain():
+    variance = noise.inband_variance(2.0, lambda x: np.ones_like(x), FS, 450e3, 550e3)
+    assert variance == pytest.approx(2.0 * 2 * 100e3 / FS, rel=1e-12)
+
+
+def test_first_order_closed_form():
+    a = 0.9
+
+    def magnitude(x):
+        return 1 / np.abs(1 - a * np.exp(-2j * np.pi * x))
+
+    def primitive(w):
+        return 2 / (1 - a * a) * np.arctan((1 + a) / (1 - a) * np.tan(w / 2))
+
+    lo, hi = 100e3, 900e3
+    exact = (primitive(2 * np.pi * hi / FS) - primitive(2 * np.pi * lo / FS)) / np.pi
+    assert noise.inband_variance(1.0, magnitude, FS, lo, hi) == pytest.approx(exact, rel=1e-4)
+
+
+def periodogram_inband(sequence, lo, hi):
+    spectrum = np.abs(np.fft.rfft(sequence)) ** 2 / sequence.size
+    f = np.fft.rfftfreq(sequence.size, 1 / FS)
+    band = (f >= lo) & (f <= hi)
+    return 2 * np.sum(spectrum[band]) / sequence.size
+
+
+@pytest.mark.parametrize("source", ["bp", "lp"])
+def test_monte_carlo_biquad(source):
+    count = 1 << 17
+    e = 1e-3 * np.random.default_rng(11).standard_normal(count)
+    b, l_half = np.zeros(count), 0.0
+    for n in range(1, count):
+        b[n] = (1 - noise.D) * b[n - 1] + noise.K1 * l_half + (e[n] if source == "bp" else 0)
+        l_half = l_half - noise.K2 * b[n] + (e[n] if source == "lp" else 0)
+    from_bp, from_lp = noise.biquad_transfers()
+    transfer = from_bp if source == "bp" else from_lp
+    expected = noise.inband_variance(1e-6, transfer, FS, 450e3, 550e3)
+    assert periodogram_inband(b[1000:], 450e3, 550e3) == pytest.approx(expected, rel=0.1)
+
+
+def test_transfers_peak_near_f0():
+    from_bp, from_lp = noise.biquad_transfers()
+    x = np.linspace(0.01, 0.49, 4801)
+    assert x[np.argmax(from_bp(x))] * FS == pytest.approx(500e3, rel=0.01)
+    assert x[np.argmax(from_lp(x))] * FS == pytest.approx(500e3, rel=0.01)
+
+
+def test_ktc_known_value():
+    kelvin = 300.0
+    variance = noise.ktc_variance([0.4e-12, 0.6e-12], 1e-12, kelvin - 273.15)
+    assert variance == pytest.approx(2 * 1.380649e-23 * kelvin / 1e-12, rel=1e-12)
+    assert noise.ktc_variance([1e-12], 2e-12, 27) == pytest.approx(noise.ktc_variance([1e-12], 1e-12, 27) / 4)
+
+
+def test_dynamic_range():
+    assert noise.dynamic_range_db(1 / (2 * np.sqrt(2)) * 1e-3) == pytest.approx(60.0)
+    assert noise.dynamic_range_db(1e-4, signal_rms=1e-1) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: noise.ktc_variance([], 8e-12, 27),
+    lambda: noise.ktc_variance([-1e-12], 8e-12, 27),
+    lambda: noise.ktc_variance([1e-12], float("nan"), 27),
+    lambda: noise.inband_variance(float("nan"), lambda x: np.ones_like(x), FS, 450e3, 550e3),
+    lambda: noise.inband_variance(1.0, lambda x: np.ones_like(x), FS, 550e3, 450e3),
+    lambda: noise.inband_variance(1.0, lambda x: np.full_like(x, np.nan), FS, 450e3, 550e3),
+    lambda: noise.dynamic_range_db(0.0),
+])
+def test_bad_input_raises(call):
+    with pytest.raises(ValueError):
+        call()
