@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim check test signoff clean
+.PHONY: all netlist sim trim check test signoff clean
 
 all: netlist
 
@@ -28,6 +28,10 @@ sim: netlist
 	signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
 	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
 	@grep -E '^ *(f0_khz|q|ring_vpk) *=' build/sim.log
+
+# tester's trim at typical: estimate, code choice, confirmation
+trim: netlist
+	signoff sim signoff/isebiq.toml trim --corner tt --out build/signoff/trim
 
 test:
 	$(PYTHON) -m pytest -q tests

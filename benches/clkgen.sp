@@ -148,7 +148,7 @@ let edges[0] = e1
 let edges[1] = e2
 let edge_ns = vecmax(edges)*1e9
 let clk_mw = -isup*vs*1e3
-let polarity = (vp1 > vh) * (vp2 > vh)
+let polarity = (vp1 gt vh) * (vp2 gt vh)
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "p1_lag_ns = $&p1_lag_ns"
 echo "delay_min_ns = $&delay_min_ns"

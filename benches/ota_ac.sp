@@ -1,6 +1,5 @@
 OTA loop gains under integrator loading, differential and common mode
 
-.param vdd=1.8
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 

@@ -35,6 +35,30 @@ def biquad_transfers(d=D, k1=K1, k2=K2):
     return from_bp, from_lp
 
 
+def read_transfers(d=D, k1=K1, k2=K2):
+    """Magnitudes to B from noise frozen on each output at the end of its phase e.
+
+    Such noise (C13's reset charge, the OTA's own) is not integrated: C13 hands its charge back to C25 in
+    the next phase e. It reaches the loop only through the branches that sample the output, so a noise m
+    on B sees (z - 1)^2 / D and a noise on L sees k1 (z - 1) / D.
+    """
+    for name, value in (("d", d), ("k1", k1), ("k2", k2)):
+        _check_positive(name, value)
+
+    def denominator(z):
+        return z**2 - (2 - d - k1 * k2) * z + (1 - d)
+
+    def at_bp(f_over_fs):
+        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
+        return np.abs(z - 1) ** 2 / np.abs(denominator(z))
+
+    def at_lp(f_over_fs):
+        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
+        return k1 * np.abs(z - 1) / np.abs(denominator(z))
+
+    return at_bp, at_lp
+
+
 def inband_variance(variance_per_sample, transfer_mag, fs, f_lo, f_hi):
     """Variance in f_lo..f_hi of white samples of the given variance through |H(f / fs)|."""
     if not (np.isfinite(variance_per_sample) and variance_per_sample >= 0):
@@ -51,10 +75,10 @@ def inband_variance(variance_per_sample, transfer_mag, fs, f_lo, f_hi):
     return float(np.sum((density[1:] + density[:-1]) * np.diff(f)) / 2)
 
 
-def ktc_variance(branches_farad, c25_farad, temp_c):
-    """kT/C variance per sample at one integrator's state, one side.
+def ktc_variance(branches_farad, c25_farad, temp_c, samplings=2):
+    """kT/C variance per sample referred to one integrator's state, one side.
 
-    Every branch capacitor is sampled twice a period. C25 is not counted
+    A branch capacitor is sampled twice a period, C13 once (at the end of phase e). C25 is not counted
     because both its plates are switched and its charge is never reset.
     """
     branches = [float(c) for c in branches_farad]
@@ -65,7 +89,9 @@ def ktc_variance(branches_farad, c25_farad, temp_c):
     _check_positive("C25", c25_farad)
     kelvin = temp_c + 273.15
     _check_positive("absolute temperature", kelvin)
-    return 2 * BOLTZMANN * kelvin * sum(branches) / c25_farad**2
+    if samplings not in (1, 2):
+        raise ValueError(f"samplings must be 1 or 2, got {samplings!r}")
+    return samplings * BOLTZMANN * kelvin * sum(branches) / c25_farad**2
 
 
 def dynamic_range_db(total_rms, signal_rms=1 / (2 * np.sqrt(2))):

@@ -16,8 +16,9 @@ FS = 8e6
 BAND = (450e3, 550e3)
 PF = 1e-12
 C25 = 8.0 * PF
-BRANCHES_BP = (0.593 * PF, 0.604 * PF, 3.06 * PF, 3.0 * PF)  # Cin, Cd, Cf1, C13
-BRANCHES_LP = (3.06 * PF, 3.0 * PF)  # Cf2, C13
+BRANCHES_BP = (0.593 * PF, 0.604 * PF, 3.06 * PF)  # Cin, Cd, Cf1
+BRANCHES_LP = (3.06 * PF,)  # Cf2
+C13 = 3.0 * PF
 
 # one C25-sized MIM, for the corner's capacitance ratio
 CAP_BODY = """\
@@ -34,7 +35,9 @@ print cap_ratio
 
 NOTE = ("note: estimate from kT/C and .noise; ngspice has no periodic noise analysis. "
         "Phase-o OTA noise (ota_bp_o_uv, ota_lp_o_uv) is printed per sample and reaches B "
-        "with transfer zero, because X floats in phase o and phase e resets it")
+        "with transfer zero, because X floats in phase o and phase e resets it. "
+        "Phase-e OTA noise and C13's reset charge are frozen at the output and reach B through the "
+        "sampling branches only")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -71,17 +74,21 @@ def estimate(vn2, cap_ratio, temp_c):
     if not 0.7 < cap_ratio < 1.3:
         raise ValueError(f"cap_ratio = {cap_ratio} is outside 0.7 .. 1.3")
     from_bp, from_lp = noise.biquad_transfers()
+    at_bp, at_lp = noise.read_transfers()
 
-    # kT/C, both sides
+    # kT/C, both sides: branch charges integrate, C13's reset charge is frozen at the output
     c25 = C25 * cap_ratio
     ktc_bp = 2 * noise.ktc_variance([c * cap_ratio for c in BRANCHES_BP], c25, temp_c)
     ktc_lp = 2 * noise.ktc_variance([c * cap_ratio for c in BRANCHES_LP], c25, temp_c)
+    ktc_c13 = 2 * noise.ktc_variance([C13 * cap_ratio], c25, temp_c, samplings=1)
     ktc = (noise.inband_variance(ktc_bp, from_bp, FS, *BAND)
-           + noise.inband_variance(ktc_lp, from_lp, FS, *BAND))
+           + noise.inband_variance(ktc_lp, from_lp, FS, *BAND)
+           + noise.inband_variance(ktc_c13, at_bp, FS, *BAND)
+           + noise.inband_variance(ktc_c13, at_lp, FS, *BAND))
 
-    # OTA noise sampled at the end of phase e
-    ota = (noise.inband_variance(vn2["vn2_bp_e"], from_bp, FS, *BAND)
-           + noise.inband_variance(vn2["vn2_lp_e"], from_lp, FS, *BAND))
+    # OTA noise frozen at the output at the end of phase e
+    ota = (noise.inband_variance(vn2["vn2_bp_e"], at_bp, FS, *BAND)
+           + noise.inband_variance(vn2["vn2_lp_e"], at_lp, FS, *BAND))
 
     total = math.sqrt(ktc + ota)
     return {
@@ -110,9 +117,6 @@ def main():
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     temp_c = float(environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice reads .spiceinit from its working folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     output = spicerun.run(folder, "ota_noise", header, netlist, spicerun.bench_body(OTA_BENCH))
     vn2 = parse_figures(output, OTA_FIGURES)

@@ -46,6 +46,29 @@ def test_monte_carlo_biquad(source):
     assert periodogram_inband(b[1000:], 450e3, 550e3) == pytest.approx(expected, rel=0.1)
 
 
+@pytest.mark.parametrize("source", ["bp", "lp"])
+def test_monte_carlo_frozen_output_noise(source):
+    # the state integrates branch charges; Cd, Cf2 and Cf1 sample the outputs, which carry the noise m
+    count = 1 << 17
+    m = 1e-3 * np.random.default_rng(12).standard_normal(count)
+    state, l_state, b_read, l_read = 0.0, 0.0, np.zeros(count), 0.0
+    for n in range(1, count):
+        state = state - noise.D * b_read[n - 1] + noise.K1 * l_read
+        b_read[n] = state + (m[n] if source == "bp" else 0)
+        l_state = l_state - noise.K2 * b_read[n]
+        l_read = l_state + (m[n] if source == "lp" else 0)
+    at_bp, at_lp = noise.read_transfers()
+    transfer = at_bp if source == "bp" else at_lp
+    expected = noise.inband_variance(1e-6, transfer, FS, 450e3, 550e3)
+    assert periodogram_inband(b_read[1000:], 450e3, 550e3) == pytest.approx(expected, rel=0.1)
+
+
+def test_frozen_noise_is_weaker_than_state_noise():
+    from_bp, _ = noise.biquad_transfers()
+    at_bp, _ = noise.read_transfers()
+    assert at_bp(500e3 / FS) == pytest.approx(from_bp(500e3 / FS) * 2 * np.sin(np.pi * 500e3 / FS), rel=1e-9)
+
+
 def test_transfers_peak_near_f0():
     from_bp, from_lp = noise.biquad_transfers()
     x = np.linspace(0.01, 0.49, 4801)
@@ -58,6 +81,7 @@ def test_ktc_known_value():
     variance = noise.ktc_variance([0.4e-12, 0.6e-12], 1e-12, kelvin - 273.15)
     assert variance == pytest.approx(2 * 1.380649e-23 * kelvin / 1e-12, rel=1e-12)
     assert noise.ktc_variance([1e-12], 2e-12, 27) == pytest.approx(noise.ktc_variance([1e-12], 1e-12, 27) / 4)
+    assert noise.ktc_variance([1e-12], 1e-12, 27, samplings=1) == pytest.approx(noise.ktc_variance([1e-12], 1e-12, 27) / 2)
 
 
 def test_dynamic_range():
@@ -69,6 +93,7 @@ def test_dynamic_range():
     lambda: noise.ktc_variance([], 8e-12, 27),
     lambda: noise.ktc_variance([-1e-12], 8e-12, 27),
     lambda: noise.ktc_variance([1e-12], float("nan"), 27),
+    lambda: noise.ktc_variance([1e-12], 8e-12, 27, samplings=3),
     lambda: noise.inband_variance(float("nan"), lambda x: np.ones_like(x), FS, 450e3, 550e3),
     lambda: noise.inband_variance(1.0, lambda x: np.ones_like(x), FS, 550e3, 450e3),
     lambda: noise.inband_variance(1.0, lambda x: np.full_like(x, np.nan), FS, 450e3, 550e3),

@@ -28,8 +28,8 @@ def test_parse_bad_output_raises(text):
 
 def test_ktc_at_27c():
     figures = noisebench.estimate(dict.fromkeys(VN2, 0.0), 1.0, 27.0)
-    assert figures["ktc_uv"] == pytest.approx(110.2, abs=0.2)
-    assert figures["dr_db"] == pytest.approx(70.1, abs=0.05)
+    assert figures["ktc_uv"] == pytest.approx(84.26, abs=0.2)
+    assert figures["dr_db"] == pytest.approx(72.46, abs=0.05)
 
 
 def test_ktc_follows_capacitance_and_temperature():
@@ -47,9 +47,9 @@ def test_estimate_bad_input_raises(vn2, ratio):
 
 def test_ota_noise_enters_in_phase_e_only():
     figures = noisebench.estimate(VN2, 1.0, 27.0)
-    from_bp, from_lp = noise.biquad_transfers()
-    ota = (noise.inband_variance(3.1e-9, from_bp, 8e6, 450e3, 550e3)
-           + noise.inband_variance(2.9e-9, from_lp, 8e6, 450e3, 550e3))
+    at_bp, at_lp = noise.read_transfers()
+    ota = (noise.inband_variance(3.1e-9, at_bp, 8e6, 450e3, 550e3)
+           + noise.inband_variance(2.9e-9, at_lp, 8e6, 450e3, 550e3))
     assert figures["ota_uv"] == pytest.approx(math.sqrt(ota) * 1e6)
     assert figures["total_uv"] == pytest.approx(math.hypot(figures["ktc_uv"], figures["ota_uv"]))
     louder = noisebench.estimate(dict(VN2, vn2_bp_o=1e-6, vn2_lp_o=1e-6), 1.0, 27.0)
@@ -89,7 +89,6 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["cap_ratio"]) == pytest.approx(0.890215)
     assert float(printed["dr_db"]) == pytest.approx(noisebench.estimate(VN2, 0.890215, 85.0)["dr_db"], abs=1e-4)
     assert lines[-1].startswith("note: estimate") and "=" not in lines[-1]
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
 
 
 def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):

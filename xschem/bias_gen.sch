@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1220 230 0 1 {name=l40 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {long diode: sinks keep about 0.2 V} 1160 310 0 0 0.2 0.2 {}
+T {long diode: sinks keep 0.25 V} 1160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 260 0 0 {name=M11
 L=2.2
 W=16
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l45 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l47 sig_type=std_logic lab=vbpc}
-T {long diode: sources keep about 0.2 V} 1460 310 0 0 0.2 0.2 {}
+T {long diode: top sources keep 0.2 V} 1460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M12
 L=0.3
 W=4.0
@@ -397,40 +397,59 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 750 0 1 {name=l80 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l81 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 810 0 1 {name=l83 sig_type=std_logic lab=vbn}
-T {start-up: pulls vbp down into vbn} 560 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 780 0 0 {name=C1
+T {start-up: lifts vbn from the supply} 560 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=M21
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 750 0 1 {name=l84 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l85 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 920 780 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 810 0 1 {name=l87 sig_type=std_logic lab=vss}
+T {start-up: pulls vbp down, so vbnc comes up} 860 830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 780 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 750 0 1 {name=l84 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 900 810 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {wire load estimate} 860 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 780 0 0 {name=C2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 750 0 1 {name=l86 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 750 0 1 {name=l88 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1200 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 T {wire load estimate} 1160 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 780 0 0 {name=C3
+C {devices/capa.sym} 1500 780 0 0 {name=C2
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 750 0 1 {name=l90 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1500 810 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {wire load estimate} 1460 830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1040 0 0 {name=C3
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 750 0 1 {name=l88 sig_type=std_logic lab=rs}
-C {devices/lab_pin.sym} 1500 810 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {wire load estimate} 1460 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1040 0 0 {name=C4
+C {devices/lab_pin.sym} 0 1010 0 1 {name=l92 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {wire load estimate} -40 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1040 0 0 {name=C4
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l90 sig_type=std_logic lab=vbcm}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {wire load estimate} -40 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 1010 0 1 {name=l94 sig_type=std_logic lab=vbcm}
+C {devices/lab_pin.sym} 300 1070 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {wire load estimate} 260 1090 0 0 0.2 0.2 {}

@@ -351,8 +351,8 @@ C {devices/lab_pin.sym} 1800 420 0 0 {name=l60 lab=vss}
 T {drives 8 nfet switches} 1810 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 420 0 0 {name=MR1p
 L=0.15
-W=5
-nf=2
+W=10
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 2040 370 0 0 {name=l63 lab=vdd}
 N 2040 420 2060 420 {lab=vdd}
 C {devices/lab_pin.sym} 2060 420 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MD1an
-L=1.0
+L=1.9
 W=0.42
 nf=1
 mult=1
@@ -387,16 +387,16 @@ spiceprefix=X
 }
 N 220 610 220 590 {lab=e1}
 C {devices/lab_pin.sym} 220 590 0 0 {name=l65 lab=e1}
-N 180 640 160 640 {lab=a1}
-C {devices/lab_pin.sym} 160 640 0 1 {name=l66 lab=a1}
+N 180 640 160 640 {lab=x1}
+C {devices/lab_pin.sym} 160 640 0 1 {name=l66 lab=x1}
 N 220 670 220 690 {lab=vss}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l67 lab=vss}
 N 220 640 240 640 {lab=vss}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l68 lab=vss}
-T {L 1.0: sets the pd lag} 250 570 0 0 0.25 0.25 {}
+T {nfet L 1.9: pd fall lag, a slow nfet spreads less than a slow pfet} 250 570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 640 0 0 {name=MD1ap
-L=1.0
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -410,14 +410,14 @@ spiceprefix=X
 }
 N 480 670 480 690 {lab=e1}
 C {devices/lab_pin.sym} 480 690 0 0 {name=l69 lab=e1}
-N 440 640 420 640 {lab=a1}
-C {devices/lab_pin.sym} 420 640 0 1 {name=l70 lab=a1}
+N 440 640 420 640 {lab=x1}
+C {devices/lab_pin.sym} 420 640 0 1 {name=l70 lab=x1}
 N 480 610 480 590 {lab=vdd}
 C {devices/lab_pin.sym} 480 590 0 0 {name=l71 lab=vdd}
 N 480 640 500 640 {lab=vdd}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MD1bn
-L=1.0
+C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MD1xn
+L=1.7
 W=0.42
 nf=1
 mult=1
@@ -430,17 +430,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 740 610 740 590 {lab=b1}
-C {devices/lab_pin.sym} 740 590 0 0 {name=l73 lab=b1}
+N 740 610 740 590 {lab=h1}
+C {devices/lab_pin.sym} 740 590 0 0 {name=l73 lab=h1}
 N 700 640 680 640 {lab=e1}
 C {devices/lab_pin.sym} 680 640 0 1 {name=l74 lab=e1}
 N 740 670 740 690 {lab=vss}
 C {devices/lab_pin.sym} 740 690 0 0 {name=l75 lab=vss}
 N 740 640 760 640 {lab=vss}
 C {devices/lab_pin.sym} 760 640 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=MD1bp
-L=1.0
-W=0.42
+T {nfet L 1.7: pd rise lag} 770 570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=MD1xp
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -452,62 +453,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1000 670 1000 690 {lab=b1}
-C {devices/lab_pin.sym} 1000 690 0 0 {name=l77 lab=b1}
+N 1000 670 1000 690 {lab=h1}
+C {devices/lab_pin.sym} 1000 690 0 0 {name=l77 lab=h1}
 N 960 640 940 640 {lab=e1}
 C {devices/lab_pin.sym} 940 640 0 1 {name=l78 lab=e1}
 N 1000 610 1000 590 {lab=vdd}
 C {devices/lab_pin.sym} 1000 590 0 0 {name=l79 lab=vdd}
 N 1000 640 1020 640 {lab=vdd}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 640 0 0 {name=MB1n
+C {sky130_fd_pr/nfet_01v8.sym} 1240 640 0 0 {name=MD1bn
 L=0.15
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1260 610 1260 590 {lab=p1db}
-C {devices/lab_pin.sym} 1260 590 0 0 {name=l81 lab=p1db}
-N 1220 640 1200 640 {lab=b1}
-C {devices/lab_pin.sym} 1200 640 0 1 {name=l82 lab=b1}
-N 1260 670 1260 690 {lab=vss}
-C {devices/lab_pin.sym} 1260 690 0 0 {name=l83 lab=vss}
-N 1260 640 1280 640 {lab=vss}
-C {devices/lab_pin.sym} 1280 640 0 0 {name=l84 lab=vss}
-T {drives 14 pfet gates} 1290 570 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=MB1p
-L=0.15
-W=30
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1520 670 1520 690 {lab=p1db}
-C {devices/lab_pin.sym} 1520 690 0 0 {name=l85 lab=p1db}
-N 1480 640 1460 640 {lab=b1}
-C {devices/lab_pin.sym} 1460 640 0 1 {name=l86 lab=b1}
-N 1520 610 1520 590 {lab=vdd}
-C {devices/lab_pin.sym} 1520 590 0 0 {name=l87 lab=vdd}
-N 1520 640 1540 640 {lab=vdd}
-C {devices/lab_pin.sym} 1540 640 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 640 0 0 {name=MC1n
-L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,18 +475,63 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1780 610 1780 590 {lab=c1}
-C {devices/lab_pin.sym} 1780 590 0 0 {name=l89 lab=c1}
+N 1260 610 1260 590 {lab=b1}
+C {devices/lab_pin.sym} 1260 590 0 0 {name=l81 lab=b1}
+N 1220 640 1200 640 {lab=h1}
+C {devices/lab_pin.sym} 1200 640 0 1 {name=l82 lab=h1}
+N 1260 670 1260 690 {lab=vss}
+C {devices/lab_pin.sym} 1260 690 0 0 {name=l83 lab=vss}
+N 1260 640 1280 640 {lab=vss}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=MD1bp
+L=0.15
+W=5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1520 670 1520 690 {lab=b1}
+C {devices/lab_pin.sym} 1520 690 0 0 {name=l85 lab=b1}
+N 1480 640 1460 640 {lab=h1}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=l86 lab=h1}
+N 1520 610 1520 590 {lab=vdd}
+C {devices/lab_pin.sym} 1520 590 0 0 {name=l87 lab=vdd}
+N 1520 640 1540 640 {lab=vdd}
+C {devices/lab_pin.sym} 1540 640 0 0 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 640 0 0 {name=MB1n
+L=0.15
+W=24
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1780 610 1780 590 {lab=p1db}
+C {devices/lab_pin.sym} 1780 590 0 0 {name=l89 lab=p1db}
 N 1740 640 1720 640 {lab=b1}
 C {devices/lab_pin.sym} 1720 640 0 1 {name=l90 lab=b1}
 N 1780 670 1780 690 {lab=vss}
 C {devices/lab_pin.sym} 1780 690 0 0 {name=l91 lab=vss}
 N 1780 640 1800 640 {lab=vss}
 C {devices/lab_pin.sym} 1800 640 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 640 0 0 {name=MC1p
+T {drives 14 pfet gates} 1810 570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 640 0 0 {name=MB1p
 L=0.15
-W=2.5
-nf=1
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -541,17 +542,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 2040 670 2040 690 {lab=c1}
-C {devices/lab_pin.sym} 2040 690 0 0 {name=l93 lab=c1}
+N 2040 670 2040 690 {lab=p1db}
+C {devices/lab_pin.sym} 2040 690 0 0 {name=l93 lab=p1db}
 N 2000 640 1980 640 {lab=b1}
 C {devices/lab_pin.sym} 1980 640 0 1 {name=l94 lab=b1}
 N 2040 610 2040 590 {lab=vdd}
 C {devices/lab_pin.sym} 2040 590 0 0 {name=l95 lab=vdd}
 N 2040 640 2060 640 {lab=vdd}
 C {devices/lab_pin.sym} 2060 640 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=ME1n
+C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MC1n
 L=0.15
-W=4
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -563,19 +564,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 220 830 220 810 {lab=p1d}
-C {devices/lab_pin.sym} 220 810 0 0 {name=l97 lab=p1d}
-N 180 860 160 860 {lab=c1}
-C {devices/lab_pin.sym} 160 860 0 1 {name=l98 lab=c1}
+N 220 830 220 810 {lab=c1}
+C {devices/lab_pin.sym} 220 810 0 0 {name=l97 lab=c1}
+N 180 860 160 860 {lab=b1}
+C {devices/lab_pin.sym} 160 860 0 1 {name=l98 lab=b1}
 N 220 890 220 910 {lab=vss}
 C {devices/lab_pin.sym} 220 910 0 0 {name=l99 lab=vss}
 N 220 860 240 860 {lab=vss}
 C {devices/lab_pin.sym} 240 860 0 0 {name=l100 lab=vss}
-T {drives 14 nfet gates} 250 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 860 0 0 {name=ME1p
+C {sky130_fd_pr/pfet_01v8.sym} 460 860 0 0 {name=MC1p
 L=0.15
-W=10
-nf=3
+W=6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,18 +586,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 480 890 480 910 {lab=p1d}
-C {devices/lab_pin.sym} 480 910 0 0 {name=l101 lab=p1d}
-N 440 860 420 860 {lab=c1}
-C {devices/lab_pin.sym} 420 860 0 1 {name=l102 lab=c1}
+N 480 890 480 910 {lab=c1}
+C {devices/lab_pin.sym} 480 910 0 0 {name=l101 lab=c1}
+N 440 860 420 860 {lab=b1}
+C {devices/lab_pin.sym} 420 860 0 1 {name=l102 lab=b1}
 N 480 830 480 810 {lab=vdd}
 C {devices/lab_pin.sym} 480 810 0 0 {name=l103 lab=vdd}
 N 480 860 500 860 {lab=vdd}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 860 0 0 {name=MF1an
-L=1.0
-W=0.42
-nf=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 860 0 0 {name=ME1n
+L=0.15
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -608,19 +608,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 740 830 740 810 {lab=g1}
-C {devices/lab_pin.sym} 740 810 0 0 {name=l105 lab=g1}
-N 700 860 680 860 {lab=p1db}
-C {devices/lab_pin.sym} 680 860 0 1 {name=l106 lab=p1db}
+N 740 830 740 810 {lab=p1d}
+C {devices/lab_pin.sym} 740 810 0 0 {name=l105 lab=p1d}
+N 700 860 680 860 {lab=c1}
+C {devices/lab_pin.sym} 680 860 0 1 {name=l106 lab=c1}
 N 740 890 740 910 {lab=vss}
 C {devices/lab_pin.sym} 740 910 0 0 {name=l107 lab=vss}
 N 740 860 760 860 {lab=vss}
 C {devices/lab_pin.sym} 760 860 0 0 {name=l108 lab=vss}
-T {L 1.0: sets the non-overlap} 770 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 860 0 0 {name=MF1ap
-L=1.0
-W=0.42
-nf=1
+T {drives 14 nfet gates} 770 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 860 0 0 {name=ME1p
+L=0.15
+W=20
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -631,16 +631,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1000 890 1000 910 {lab=g1}
-C {devices/lab_pin.sym} 1000 910 0 0 {name=l109 lab=g1}
-N 960 860 940 860 {lab=p1db}
-C {devices/lab_pin.sym} 940 860 0 1 {name=l110 lab=p1db}
+N 1000 890 1000 910 {lab=p1d}
+C {devices/lab_pin.sym} 1000 910 0 0 {name=l109 lab=p1d}
+N 960 860 940 860 {lab=c1}
+C {devices/lab_pin.sym} 940 860 0 1 {name=l110 lab=c1}
 N 1000 830 1000 810 {lab=vdd}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=l111 lab=vdd}
 N 1000 860 1020 860 {lab=vdd}
 C {devices/lab_pin.sym} 1020 860 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 860 0 0 {name=MF1bn
-L=1.0
+C {sky130_fd_pr/nfet_01v8.sym} 1240 860 0 0 {name=MF1an
+L=1.5
 W=0.42
 nf=1
 mult=1
@@ -653,16 +653,39 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 830 1260 810 {lab=f1}
-C {devices/lab_pin.sym} 1260 810 0 0 {name=l113 lab=f1}
-N 1220 860 1200 860 {lab=g1}
-C {devices/lab_pin.sym} 1200 860 0 1 {name=l114 lab=g1}
+N 1260 830 1260 810 {lab=g1}
+C {devices/lab_pin.sym} 1260 810 0 0 {name=l113 lab=g1}
+N 1220 860 1200 860 {lab=p1db}
+C {devices/lab_pin.sym} 1200 860 0 1 {name=l114 lab=p1db}
 N 1260 890 1260 910 {lab=vss}
 C {devices/lab_pin.sym} 1260 910 0 0 {name=l115 lab=vss}
 N 1260 860 1280 860 {lab=vss}
 C {devices/lab_pin.sym} 1280 860 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 860 0 0 {name=MF1bp
-L=1.0
+T {L 1.5: sets the non-overlap} 1290 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 860 0 0 {name=MF1ap
+L=1.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1520 890 1520 910 {lab=g1}
+C {devices/lab_pin.sym} 1520 910 0 0 {name=l117 lab=g1}
+N 1480 860 1460 860 {lab=p1db}
+C {devices/lab_pin.sym} 1460 860 0 1 {name=l118 lab=p1db}
+N 1520 830 1520 810 {lab=vdd}
+C {devices/lab_pin.sym} 1520 810 0 0 {name=l119 lab=vdd}
+N 1520 860 1540 860 {lab=vdd}
+C {devices/lab_pin.sym} 1540 860 0 0 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 860 0 0 {name=MF1bn
+L=1.5
 W=0.42
 nf=1
 mult=1
@@ -672,41 +695,40 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1520 890 1520 910 {lab=f1}
-C {devices/lab_pin.sym} 1520 910 0 0 {name=l117 lab=f1}
-N 1480 860 1460 860 {lab=g1}
-C {devices/lab_pin.sym} 1460 860 0 1 {name=l118 lab=g1}
-N 1520 830 1520 810 {lab=vdd}
-C {devices/lab_pin.sym} 1520 810 0 0 {name=l119 lab=vdd}
-N 1520 860 1540 860 {lab=vdd}
-C {devices/lab_pin.sym} 1540 860 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 860 0 0 {name=MN2na
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1780 830 1780 810 {lab=x2}
-C {devices/lab_pin.sym} 1780 810 0 0 {name=l121 lab=x2}
-N 1740 860 1720 860 {lab=ckb}
-C {devices/lab_pin.sym} 1720 860 0 1 {name=l122 lab=ckb}
-N 1780 890 1780 910 {lab=N2_m}
-C {devices/lab_pin.sym} 1780 910 0 0 {name=l123 lab=N2_m}
+N 1780 830 1780 810 {lab=f1}
+C {devices/lab_pin.sym} 1780 810 0 0 {name=l121 lab=f1}
+N 1740 860 1720 860 {lab=g1}
+C {devices/lab_pin.sym} 1720 860 0 1 {name=l122 lab=g1}
+N 1780 890 1780 910 {lab=vss}
+C {devices/lab_pin.sym} 1780 910 0 0 {name=l123 lab=vss}
 N 1780 860 1800 860 {lab=vss}
 C {devices/lab_pin.sym} 1800 860 0 0 {name=l124 lab=vss}
-T {non-overlap NAND} 1810 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 860 0 0 {name=MN2nb
+C {sky130_fd_pr/pfet_01v8.sym} 2020 860 0 0 {name=MF1bp
+L=1.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2040 890 2040 910 {lab=f1}
+C {devices/lab_pin.sym} 2040 910 0 0 {name=l125 lab=f1}
+N 2000 860 1980 860 {lab=g1}
+C {devices/lab_pin.sym} 1980 860 0 1 {name=l126 lab=g1}
+N 2040 830 2040 810 {lab=vdd}
+C {devices/lab_pin.sym} 2040 810 0 0 {name=l127 lab=vdd}
+N 2040 860 2060 860 {lab=vdd}
+C {devices/lab_pin.sym} 2060 860 0 0 {name=l128 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=MN2na
 L=0.15
 W=1
 nf=1
@@ -720,59 +742,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2040 830 2040 810 {lab=N2_m}
-C {devices/lab_pin.sym} 2040 810 0 0 {name=l125 lab=N2_m}
-N 2000 860 1980 860 {lab=f1}
-C {devices/lab_pin.sym} 1980 860 0 1 {name=l126 lab=f1}
-N 2040 890 2040 910 {lab=vss}
-C {devices/lab_pin.sym} 2040 910 0 0 {name=l127 lab=vss}
-N 2040 860 2060 860 {lab=vss}
-C {devices/lab_pin.sym} 2060 860 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1080 0 0 {name=MN2pa
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 220 1110 220 1130 {lab=x2}
-C {devices/lab_pin.sym} 220 1130 0 0 {name=l129 lab=x2}
+N 220 1050 220 1030 {lab=x2}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l129 lab=x2}
 N 180 1080 160 1080 {lab=ckb}
 C {devices/lab_pin.sym} 160 1080 0 1 {name=l130 lab=ckb}
-N 220 1050 220 1030 {lab=vdd}
-C {devices/lab_pin.sym} 220 1030 0 0 {name=l131 lab=vdd}
-N 220 1080 240 1080 {lab=vdd}
-C {devices/lab_pin.sym} 240 1080 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1080 0 0 {name=MN2pb
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 480 1110 480 1130 {lab=x2}
-C {devices/lab_pin.sym} 480 1130 0 0 {name=l133 lab=x2}
-N 440 1080 420 1080 {lab=f1}
-C {devices/lab_pin.sym} 420 1080 0 1 {name=l134 lab=f1}
-N 480 1050 480 1030 {lab=vdd}
-C {devices/lab_pin.sym} 480 1030 0 0 {name=l135 lab=vdd}
-N 480 1080 500 1080 {lab=vdd}
-C {devices/lab_pin.sym} 500 1080 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1080 0 0 {name=MA2n
+N 220 1110 220 1130 {lab=N2_m}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l131 lab=N2_m}
+N 220 1080 240 1080 {lab=vss}
+C {devices/lab_pin.sym} 240 1080 0 0 {name=l132 lab=vss}
+T {non-overlap NAND} 250 1010 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1080 0 0 {name=MN2nb
 L=0.15
 W=1
 nf=1
@@ -786,15 +765,81 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 740 1050 740 1030 {lab=a2}
-C {devices/lab_pin.sym} 740 1030 0 0 {name=l137 lab=a2}
-N 700 1080 680 1080 {lab=x2}
-C {devices/lab_pin.sym} 680 1080 0 1 {name=l138 lab=x2}
-N 740 1110 740 1130 {lab=vss}
-C {devices/lab_pin.sym} 740 1130 0 0 {name=l139 lab=vss}
-N 740 1080 760 1080 {lab=vss}
-C {devices/lab_pin.sym} 760 1080 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1080 0 0 {name=MA2p
+N 480 1050 480 1030 {lab=N2_m}
+C {devices/lab_pin.sym} 480 1030 0 0 {name=l133 lab=N2_m}
+N 440 1080 420 1080 {lab=f1}
+C {devices/lab_pin.sym} 420 1080 0 1 {name=l134 lab=f1}
+N 480 1110 480 1130 {lab=vss}
+C {devices/lab_pin.sym} 480 1130 0 0 {name=l135 lab=vss}
+N 480 1080 500 1080 {lab=vss}
+C {devices/lab_pin.sym} 500 1080 0 0 {name=l136 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1080 0 0 {name=MN2pa
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 740 1110 740 1130 {lab=x2}
+C {devices/lab_pin.sym} 740 1130 0 0 {name=l137 lab=x2}
+N 700 1080 680 1080 {lab=ckb}
+C {devices/lab_pin.sym} 680 1080 0 1 {name=l138 lab=ckb}
+N 740 1050 740 1030 {lab=vdd}
+C {devices/lab_pin.sym} 740 1030 0 0 {name=l139 lab=vdd}
+N 740 1080 760 1080 {lab=vdd}
+C {devices/lab_pin.sym} 760 1080 0 0 {name=l140 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1080 0 0 {name=MN2pb
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1000 1110 1000 1130 {lab=x2}
+C {devices/lab_pin.sym} 1000 1130 0 0 {name=l141 lab=x2}
+N 960 1080 940 1080 {lab=f1}
+C {devices/lab_pin.sym} 940 1080 0 1 {name=l142 lab=f1}
+N 1000 1050 1000 1030 {lab=vdd}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l143 lab=vdd}
+N 1000 1080 1020 1080 {lab=vdd}
+C {devices/lab_pin.sym} 1020 1080 0 0 {name=l144 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1080 0 0 {name=MA2n
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1050 1260 1030 {lab=a2}
+C {devices/lab_pin.sym} 1260 1030 0 0 {name=l145 lab=a2}
+N 1220 1080 1200 1080 {lab=x2}
+C {devices/lab_pin.sym} 1200 1080 0 1 {name=l146 lab=x2}
+N 1260 1110 1260 1130 {lab=vss}
+C {devices/lab_pin.sym} 1260 1130 0 0 {name=l147 lab=vss}
+N 1260 1080 1280 1080 {lab=vss}
+C {devices/lab_pin.sym} 1280 1080 0 0 {name=l148 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1080 0 0 {name=MA2p
 L=0.15
 W=2.5
 nf=1
@@ -808,15 +853,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1000 1110 1000 1130 {lab=a2}
-C {devices/lab_pin.sym} 1000 1130 0 0 {name=l141 lab=a2}
-N 960 1080 940 1080 {lab=x2}
-C {devices/lab_pin.sym} 940 1080 0 1 {name=l142 lab=x2}
-N 1000 1050 1000 1030 {lab=vdd}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l143 lab=vdd}
-N 1000 1080 1020 1080 {lab=vdd}
-C {devices/lab_pin.sym} 1020 1080 0 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1080 0 0 {name=MP2n
+N 1520 1110 1520 1130 {lab=a2}
+C {devices/lab_pin.sym} 1520 1130 0 0 {name=l149 lab=a2}
+N 1480 1080 1460 1080 {lab=x2}
+C {devices/lab_pin.sym} 1460 1080 0 1 {name=l150 lab=x2}
+N 1520 1050 1520 1030 {lab=vdd}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l151 lab=vdd}
+N 1520 1080 1540 1080 {lab=vdd}
+C {devices/lab_pin.sym} 1540 1080 0 0 {name=l152 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1080 0 0 {name=MP2n
 L=0.15
 W=2
 nf=1
@@ -830,105 +875,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1050 1260 1030 {lab=p2b}
-C {devices/lab_pin.sym} 1260 1030 0 0 {name=l145 lab=p2b}
-N 1220 1080 1200 1080 {lab=a2}
-C {devices/lab_pin.sym} 1200 1080 0 1 {name=l146 lab=a2}
-N 1260 1110 1260 1130 {lab=vss}
-C {devices/lab_pin.sym} 1260 1130 0 0 {name=l147 lab=vss}
-N 1260 1080 1280 1080 {lab=vss}
-C {devices/lab_pin.sym} 1280 1080 0 0 {name=l148 lab=vss}
-T {drives p_b line} 1290 1010 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1080 0 0 {name=MP2p
-L=0.15
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1520 1110 1520 1130 {lab=p2b}
-C {devices/lab_pin.sym} 1520 1130 0 0 {name=l149 lab=p2b}
-N 1480 1080 1460 1080 {lab=a2}
-C {devices/lab_pin.sym} 1460 1080 0 1 {name=l150 lab=a2}
-N 1520 1050 1520 1030 {lab=vdd}
-C {devices/lab_pin.sym} 1520 1030 0 0 {name=l151 lab=vdd}
-N 1520 1080 1540 1080 {lab=vdd}
-C {devices/lab_pin.sym} 1540 1080 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1080 0 0 {name=MQ2n
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1780 1050 1780 1030 {lab=q2}
-C {devices/lab_pin.sym} 1780 1030 0 0 {name=l153 lab=q2}
+N 1780 1050 1780 1030 {lab=p2b}
+C {devices/lab_pin.sym} 1780 1030 0 0 {name=l153 lab=p2b}
 N 1740 1080 1720 1080 {lab=a2}
 C {devices/lab_pin.sym} 1720 1080 0 1 {name=l154 lab=a2}
 N 1780 1110 1780 1130 {lab=vss}
 C {devices/lab_pin.sym} 1780 1130 0 0 {name=l155 lab=vss}
 N 1780 1080 1800 1080 {lab=vss}
 C {devices/lab_pin.sym} 1800 1080 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1080 0 0 {name=MQ2p
-L=0.15
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2040 1110 2040 1130 {lab=q2}
-C {devices/lab_pin.sym} 2040 1130 0 0 {name=l157 lab=q2}
-N 2000 1080 1980 1080 {lab=a2}
-C {devices/lab_pin.sym} 1980 1080 0 1 {name=l158 lab=a2}
-N 2040 1050 2040 1030 {lab=vdd}
-C {devices/lab_pin.sym} 2040 1030 0 0 {name=l159 lab=vdd}
-N 2040 1080 2060 1080 {lab=vdd}
-C {devices/lab_pin.sym} 2060 1080 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MR2n
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 220 1270 220 1250 {lab=p2}
-C {devices/lab_pin.sym} 220 1250 0 0 {name=l161 lab=p2}
-N 180 1300 160 1300 {lab=q2}
-C {devices/lab_pin.sym} 160 1300 0 1 {name=l162 lab=q2}
-N 220 1330 220 1350 {lab=vss}
-C {devices/lab_pin.sym} 220 1350 0 0 {name=l163 lab=vss}
-N 220 1300 240 1300 {lab=vss}
-C {devices/lab_pin.sym} 240 1300 0 0 {name=l164 lab=vss}
-T {drives 8 nfet switches} 250 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MR2p
+T {drives p_b line} 1810 1010 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1080 0 0 {name=MP2p
 L=0.15
 W=5
 nf=2
@@ -942,149 +898,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 480 1330 480 1350 {lab=p2}
-C {devices/lab_pin.sym} 480 1350 0 0 {name=l165 lab=p2}
-N 440 1300 420 1300 {lab=q2}
-C {devices/lab_pin.sym} 420 1300 0 1 {name=l166 lab=q2}
-N 480 1270 480 1250 {lab=vdd}
-C {devices/lab_pin.sym} 480 1250 0 0 {name=l167 lab=vdd}
-N 480 1300 500 1300 {lab=vdd}
-C {devices/lab_pin.sym} 500 1300 0 0 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=MD2an
-L=1.0
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 740 1270 740 1250 {lab=e2}
-C {devices/lab_pin.sym} 740 1250 0 0 {name=l169 lab=e2}
-N 700 1300 680 1300 {lab=a2}
-C {devices/lab_pin.sym} 680 1300 0 1 {name=l170 lab=a2}
-N 740 1330 740 1350 {lab=vss}
-C {devices/lab_pin.sym} 740 1350 0 0 {name=l171 lab=vss}
-N 740 1300 760 1300 {lab=vss}
-C {devices/lab_pin.sym} 760 1300 0 0 {name=l172 lab=vss}
-T {L 1.0: sets the pd lag} 770 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1300 0 0 {name=MD2ap
-L=1.0
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1000 1330 1000 1350 {lab=e2}
-C {devices/lab_pin.sym} 1000 1350 0 0 {name=l173 lab=e2}
-N 960 1300 940 1300 {lab=a2}
-C {devices/lab_pin.sym} 940 1300 0 1 {name=l174 lab=a2}
-N 1000 1270 1000 1250 {lab=vdd}
-C {devices/lab_pin.sym} 1000 1250 0 0 {name=l175 lab=vdd}
-N 1000 1300 1020 1300 {lab=vdd}
-C {devices/lab_pin.sym} 1020 1300 0 0 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MD2bn
-L=1.0
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1260 1270 1260 1250 {lab=b2}
-C {devices/lab_pin.sym} 1260 1250 0 0 {name=l177 lab=b2}
-N 1220 1300 1200 1300 {lab=e2}
-C {devices/lab_pin.sym} 1200 1300 0 1 {name=l178 lab=e2}
-N 1260 1330 1260 1350 {lab=vss}
-C {devices/lab_pin.sym} 1260 1350 0 0 {name=l179 lab=vss}
-N 1260 1300 1280 1300 {lab=vss}
-C {devices/lab_pin.sym} 1280 1300 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MD2bp
-L=1.0
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1520 1330 1520 1350 {lab=b2}
-C {devices/lab_pin.sym} 1520 1350 0 0 {name=l181 lab=b2}
-N 1480 1300 1460 1300 {lab=e2}
-C {devices/lab_pin.sym} 1460 1300 0 1 {name=l182 lab=e2}
-N 1520 1270 1520 1250 {lab=vdd}
-C {devices/lab_pin.sym} 1520 1250 0 0 {name=l183 lab=vdd}
-N 1520 1300 1540 1300 {lab=vdd}
-C {devices/lab_pin.sym} 1540 1300 0 0 {name=l184 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MB2n
-L=0.15
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1780 1270 1780 1250 {lab=p2db}
-C {devices/lab_pin.sym} 1780 1250 0 0 {name=l185 lab=p2db}
-N 1740 1300 1720 1300 {lab=b2}
-C {devices/lab_pin.sym} 1720 1300 0 1 {name=l186 lab=b2}
-N 1780 1330 1780 1350 {lab=vss}
-C {devices/lab_pin.sym} 1780 1350 0 0 {name=l187 lab=vss}
-N 1780 1300 1800 1300 {lab=vss}
-C {devices/lab_pin.sym} 1800 1300 0 0 {name=l188 lab=vss}
-T {drives 14 pfet gates} 1810 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1300 0 0 {name=MB2p
-L=0.15
-W=30
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2040 1330 2040 1350 {lab=p2db}
-C {devices/lab_pin.sym} 2040 1350 0 0 {name=l189 lab=p2db}
-N 2000 1300 1980 1300 {lab=b2}
-C {devices/lab_pin.sym} 1980 1300 0 1 {name=l190 lab=b2}
-N 2040 1270 2040 1250 {lab=vdd}
-C {devices/lab_pin.sym} 2040 1250 0 0 {name=l191 lab=vdd}
-N 2040 1300 2060 1300 {lab=vdd}
-C {devices/lab_pin.sym} 2060 1300 0 0 {name=l192 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1520 0 0 {name=MC2n
+N 2040 1110 2040 1130 {lab=p2b}
+C {devices/lab_pin.sym} 2040 1130 0 0 {name=l157 lab=p2b}
+N 2000 1080 1980 1080 {lab=a2}
+C {devices/lab_pin.sym} 1980 1080 0 1 {name=l158 lab=a2}
+N 2040 1050 2040 1030 {lab=vdd}
+C {devices/lab_pin.sym} 2040 1030 0 0 {name=l159 lab=vdd}
+N 2040 1080 2060 1080 {lab=vdd}
+C {devices/lab_pin.sym} 2060 1080 0 0 {name=l160 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MQ2n
 L=0.15
 W=1
 nf=1
@@ -1098,15 +920,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 220 1490 220 1470 {lab=c2}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l193 lab=c2}
-N 180 1520 160 1520 {lab=b2}
-C {devices/lab_pin.sym} 160 1520 0 1 {name=l194 lab=b2}
-N 220 1550 220 1570 {lab=vss}
-C {devices/lab_pin.sym} 220 1570 0 0 {name=l195 lab=vss}
-N 220 1520 240 1520 {lab=vss}
-C {devices/lab_pin.sym} 240 1520 0 0 {name=l196 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1520 0 0 {name=MC2p
+N 220 1270 220 1250 {lab=q2}
+C {devices/lab_pin.sym} 220 1250 0 0 {name=l161 lab=q2}
+N 180 1300 160 1300 {lab=a2}
+C {devices/lab_pin.sym} 160 1300 0 1 {name=l162 lab=a2}
+N 220 1330 220 1350 {lab=vss}
+C {devices/lab_pin.sym} 220 1350 0 0 {name=l163 lab=vss}
+N 220 1300 240 1300 {lab=vss}
+C {devices/lab_pin.sym} 240 1300 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MQ2p
 L=0.15
 W=2.5
 nf=1
@@ -1120,17 +942,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 480 1550 480 1570 {lab=c2}
-C {devices/lab_pin.sym} 480 1570 0 0 {name=l197 lab=c2}
-N 440 1520 420 1520 {lab=b2}
-C {devices/lab_pin.sym} 420 1520 0 1 {name=l198 lab=b2}
-N 480 1490 480 1470 {lab=vdd}
-C {devices/lab_pin.sym} 480 1470 0 0 {name=l199 lab=vdd}
-N 480 1520 500 1520 {lab=vdd}
-C {devices/lab_pin.sym} 500 1520 0 0 {name=l200 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1520 0 0 {name=ME2n
+N 480 1330 480 1350 {lab=q2}
+C {devices/lab_pin.sym} 480 1350 0 0 {name=l165 lab=q2}
+N 440 1300 420 1300 {lab=a2}
+C {devices/lab_pin.sym} 420 1300 0 1 {name=l166 lab=a2}
+N 480 1270 480 1250 {lab=vdd}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l167 lab=vdd}
+N 480 1300 500 1300 {lab=vdd}
+C {devices/lab_pin.sym} 500 1300 0 0 {name=l168 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=MR2n
 L=0.15
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1142,16 +964,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 740 1490 740 1470 {lab=p2d}
-C {devices/lab_pin.sym} 740 1470 0 0 {name=l201 lab=p2d}
-N 700 1520 680 1520 {lab=c2}
-C {devices/lab_pin.sym} 680 1520 0 1 {name=l202 lab=c2}
-N 740 1550 740 1570 {lab=vss}
-C {devices/lab_pin.sym} 740 1570 0 0 {name=l203 lab=vss}
-N 740 1520 760 1520 {lab=vss}
-C {devices/lab_pin.sym} 760 1520 0 0 {name=l204 lab=vss}
-T {drives 14 nfet gates} 770 1450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1520 0 0 {name=ME2p
+N 740 1270 740 1250 {lab=p2}
+C {devices/lab_pin.sym} 740 1250 0 0 {name=l169 lab=p2}
+N 700 1300 680 1300 {lab=q2}
+C {devices/lab_pin.sym} 680 1300 0 1 {name=l170 lab=q2}
+N 740 1330 740 1350 {lab=vss}
+C {devices/lab_pin.sym} 740 1350 0 0 {name=l171 lab=vss}
+N 740 1300 760 1300 {lab=vss}
+C {devices/lab_pin.sym} 760 1300 0 0 {name=l172 lab=vss}
+T {drives 8 nfet switches} 770 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1300 0 0 {name=MR2p
 L=0.15
 W=10
 nf=3
@@ -1165,17 +987,196 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1000 1550 1000 1570 {lab=p2d}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l205 lab=p2d}
-N 960 1520 940 1520 {lab=c2}
-C {devices/lab_pin.sym} 940 1520 0 1 {name=l206 lab=c2}
+N 1000 1330 1000 1350 {lab=p2}
+C {devices/lab_pin.sym} 1000 1350 0 0 {name=l173 lab=p2}
+N 960 1300 940 1300 {lab=q2}
+C {devices/lab_pin.sym} 940 1300 0 1 {name=l174 lab=q2}
+N 1000 1270 1000 1250 {lab=vdd}
+C {devices/lab_pin.sym} 1000 1250 0 0 {name=l175 lab=vdd}
+N 1000 1300 1020 1300 {lab=vdd}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l176 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MD2an
+L=1.9
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1270 1260 1250 {lab=e2}
+C {devices/lab_pin.sym} 1260 1250 0 0 {name=l177 lab=e2}
+N 1220 1300 1200 1300 {lab=x2}
+C {devices/lab_pin.sym} 1200 1300 0 1 {name=l178 lab=x2}
+N 1260 1330 1260 1350 {lab=vss}
+C {devices/lab_pin.sym} 1260 1350 0 0 {name=l179 lab=vss}
+N 1260 1300 1280 1300 {lab=vss}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l180 lab=vss}
+T {nfet L 1.9: pd fall lag, a slow nfet spreads less than a slow pfet} 1290 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MD2ap
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1520 1330 1520 1350 {lab=e2}
+C {devices/lab_pin.sym} 1520 1350 0 0 {name=l181 lab=e2}
+N 1480 1300 1460 1300 {lab=x2}
+C {devices/lab_pin.sym} 1460 1300 0 1 {name=l182 lab=x2}
+N 1520 1270 1520 1250 {lab=vdd}
+C {devices/lab_pin.sym} 1520 1250 0 0 {name=l183 lab=vdd}
+N 1520 1300 1540 1300 {lab=vdd}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l184 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MD2xn
+L=1.7
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1780 1270 1780 1250 {lab=h2}
+C {devices/lab_pin.sym} 1780 1250 0 0 {name=l185 lab=h2}
+N 1740 1300 1720 1300 {lab=e2}
+C {devices/lab_pin.sym} 1720 1300 0 1 {name=l186 lab=e2}
+N 1780 1330 1780 1350 {lab=vss}
+C {devices/lab_pin.sym} 1780 1350 0 0 {name=l187 lab=vss}
+N 1780 1300 1800 1300 {lab=vss}
+C {devices/lab_pin.sym} 1800 1300 0 0 {name=l188 lab=vss}
+T {nfet L 1.7: pd rise lag} 1810 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1300 0 0 {name=MD2xp
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2040 1330 2040 1350 {lab=h2}
+C {devices/lab_pin.sym} 2040 1350 0 0 {name=l189 lab=h2}
+N 2000 1300 1980 1300 {lab=e2}
+C {devices/lab_pin.sym} 1980 1300 0 1 {name=l190 lab=e2}
+N 2040 1270 2040 1250 {lab=vdd}
+C {devices/lab_pin.sym} 2040 1250 0 0 {name=l191 lab=vdd}
+N 2040 1300 2060 1300 {lab=vdd}
+C {devices/lab_pin.sym} 2060 1300 0 0 {name=l192 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1520 0 0 {name=MD2bn
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 1490 220 1470 {lab=b2}
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l193 lab=b2}
+N 180 1520 160 1520 {lab=h2}
+C {devices/lab_pin.sym} 160 1520 0 1 {name=l194 lab=h2}
+N 220 1550 220 1570 {lab=vss}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l195 lab=vss}
+N 220 1520 240 1520 {lab=vss}
+C {devices/lab_pin.sym} 240 1520 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1520 0 0 {name=MD2bp
+L=0.15
+W=5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 480 1550 480 1570 {lab=b2}
+C {devices/lab_pin.sym} 480 1570 0 0 {name=l197 lab=b2}
+N 440 1520 420 1520 {lab=h2}
+C {devices/lab_pin.sym} 420 1520 0 1 {name=l198 lab=h2}
+N 480 1490 480 1470 {lab=vdd}
+C {devices/lab_pin.sym} 480 1470 0 0 {name=l199 lab=vdd}
+N 480 1520 500 1520 {lab=vdd}
+C {devices/lab_pin.sym} 500 1520 0 0 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1520 0 0 {name=MB2n
+L=0.15
+W=24
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 740 1490 740 1470 {lab=p2db}
+C {devices/lab_pin.sym} 740 1470 0 0 {name=l201 lab=p2db}
+N 700 1520 680 1520 {lab=b2}
+C {devices/lab_pin.sym} 680 1520 0 1 {name=l202 lab=b2}
+N 740 1550 740 1570 {lab=vss}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l203 lab=vss}
+N 740 1520 760 1520 {lab=vss}
+C {devices/lab_pin.sym} 760 1520 0 0 {name=l204 lab=vss}
+T {drives 14 pfet gates} 770 1450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1520 0 0 {name=MB2p
+L=0.15
+W=36
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1000 1550 1000 1570 {lab=p2db}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l205 lab=p2db}
+N 960 1520 940 1520 {lab=b2}
+C {devices/lab_pin.sym} 940 1520 0 1 {name=l206 lab=b2}
 N 1000 1490 1000 1470 {lab=vdd}
 C {devices/lab_pin.sym} 1000 1470 0 0 {name=l207 lab=vdd}
 N 1000 1520 1020 1520 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1520 0 0 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1520 0 0 {name=MF2an
-L=1.0
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1520 0 0 {name=MC2n
+L=0.15
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1187,19 +1188,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1490 1260 1470 {lab=g2}
-C {devices/lab_pin.sym} 1260 1470 0 0 {name=l209 lab=g2}
-N 1220 1520 1200 1520 {lab=p2db}
-C {devices/lab_pin.sym} 1200 1520 0 1 {name=l210 lab=p2db}
+N 1260 1490 1260 1470 {lab=c2}
+C {devices/lab_pin.sym} 1260 1470 0 0 {name=l209 lab=c2}
+N 1220 1520 1200 1520 {lab=b2}
+C {devices/lab_pin.sym} 1200 1520 0 1 {name=l210 lab=b2}
 N 1260 1550 1260 1570 {lab=vss}
 C {devices/lab_pin.sym} 1260 1570 0 0 {name=l211 lab=vss}
 N 1260 1520 1280 1520 {lab=vss}
 C {devices/lab_pin.sym} 1280 1520 0 0 {name=l212 lab=vss}
-T {L 1.0: sets the non-overlap} 1290 1450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1520 0 0 {name=MF2ap
-L=1.0
-W=0.42
-nf=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1520 0 0 {name=MC2p
+L=0.15
+W=6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1210,16 +1210,61 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1520 1550 1520 1570 {lab=g2}
-C {devices/lab_pin.sym} 1520 1570 0 0 {name=l213 lab=g2}
-N 1480 1520 1460 1520 {lab=p2db}
-C {devices/lab_pin.sym} 1460 1520 0 1 {name=l214 lab=p2db}
+N 1520 1550 1520 1570 {lab=c2}
+C {devices/lab_pin.sym} 1520 1570 0 0 {name=l213 lab=c2}
+N 1480 1520 1460 1520 {lab=b2}
+C {devices/lab_pin.sym} 1460 1520 0 1 {name=l214 lab=b2}
 N 1520 1490 1520 1470 {lab=vdd}
 C {devices/lab_pin.sym} 1520 1470 0 0 {name=l215 lab=vdd}
 N 1520 1520 1540 1520 {lab=vdd}
 C {devices/lab_pin.sym} 1540 1520 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1520 0 0 {name=MF2bn
-L=1.0
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1520 0 0 {name=ME2n
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1780 1490 1780 1470 {lab=p2d}
+C {devices/lab_pin.sym} 1780 1470 0 0 {name=l217 lab=p2d}
+N 1740 1520 1720 1520 {lab=c2}
+C {devices/lab_pin.sym} 1720 1520 0 1 {name=l218 lab=c2}
+N 1780 1550 1780 1570 {lab=vss}
+C {devices/lab_pin.sym} 1780 1570 0 0 {name=l219 lab=vss}
+N 1780 1520 1800 1520 {lab=vss}
+C {devices/lab_pin.sym} 1800 1520 0 0 {name=l220 lab=vss}
+T {drives 14 nfet gates} 1810 1450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1520 0 0 {name=ME2p
+L=0.15
+W=20
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2040 1550 2040 1570 {lab=p2d}
+C {devices/lab_pin.sym} 2040 1570 0 0 {name=l221 lab=p2d}
+N 2000 1520 1980 1520 {lab=c2}
+C {devices/lab_pin.sym} 1980 1520 0 1 {name=l222 lab=c2}
+N 2040 1490 2040 1470 {lab=vdd}
+C {devices/lab_pin.sym} 2040 1470 0 0 {name=l223 lab=vdd}
+N 2040 1520 2060 1520 {lab=vdd}
+C {devices/lab_pin.sym} 2060 1520 0 0 {name=l224 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1740 0 0 {name=MF2an
+L=1.5
 W=0.42
 nf=1
 mult=1
@@ -1232,17 +1277,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1780 1490 1780 1470 {lab=f2}
-C {devices/lab_pin.sym} 1780 1470 0 0 {name=l217 lab=f2}
-N 1740 1520 1720 1520 {lab=g2}
-C {devices/lab_pin.sym} 1720 1520 0 1 {name=l218 lab=g2}
-N 1780 1550 1780 1570 {lab=vss}
-C {devices/lab_pin.sym} 1780 1570 0 0 {name=l219 lab=vss}
-N 1780 1520 1800 1520 {lab=vss}
-C {devices/lab_pin.sym} 1800 1520 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1520 0 0 {name=MF2bp
-L=1.0
-W=0.42
+N 220 1710 220 1690 {lab=g2}
+C {devices/lab_pin.sym} 220 1690 0 0 {name=l225 lab=g2}
+N 180 1740 160 1740 {lab=p2db}
+C {devices/lab_pin.sym} 160 1740 0 1 {name=l226 lab=p2db}
+N 220 1770 220 1790 {lab=vss}
+C {devices/lab_pin.sym} 220 1790 0 0 {name=l227 lab=vss}
+N 220 1740 240 1740 {lab=vss}
+C {devices/lab_pin.sym} 240 1740 0 0 {name=l228 lab=vss}
+T {L 1.5: sets the non-overlap} 250 1670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1740 0 0 {name=MF2ap
+L=1.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1254,11 +1300,55 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 2040 1550 2040 1570 {lab=f2}
-C {devices/lab_pin.sym} 2040 1570 0 0 {name=l221 lab=f2}
-N 2000 1520 1980 1520 {lab=g2}
-C {devices/lab_pin.sym} 1980 1520 0 1 {name=l222 lab=g2}
-N 2040 1490 2040 1470 {lab=vdd}
-C {devices/lab_pin.sym} 2040 1470 0 0 {name=l223 lab=vdd}
-N 2040 1520 2060 1520 {lab=vdd}
-C {devices/lab_pin.sym} 2060 1520 0 0 {name=l224 lab=vdd}
+N 480 1770 480 1790 {lab=g2}
+C {devices/lab_pin.sym} 480 1790 0 0 {name=l229 lab=g2}
+N 440 1740 420 1740 {lab=p2db}
+C {devices/lab_pin.sym} 420 1740 0 1 {name=l230 lab=p2db}
+N 480 1710 480 1690 {lab=vdd}
+C {devices/lab_pin.sym} 480 1690 0 0 {name=l231 lab=vdd}
+N 480 1740 500 1740 {lab=vdd}
+C {devices/lab_pin.sym} 500 1740 0 0 {name=l232 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1740 0 0 {name=MF2bn
+L=1.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 740 1710 740 1690 {lab=f2}
+C {devices/lab_pin.sym} 740 1690 0 0 {name=l233 lab=f2}
+N 700 1740 680 1740 {lab=g2}
+C {devices/lab_pin.sym} 680 1740 0 1 {name=l234 lab=g2}
+N 740 1770 740 1790 {lab=vss}
+C {devices/lab_pin.sym} 740 1790 0 0 {name=l235 lab=vss}
+N 740 1740 760 1740 {lab=vss}
+C {devices/lab_pin.sym} 760 1740 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1740 0 0 {name=MF2bp
+L=1.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1000 1770 1000 1790 {lab=f2}
+C {devices/lab_pin.sym} 1000 1790 0 0 {name=l237 lab=f2}
+N 960 1740 940 1740 {lab=g2}
+C {devices/lab_pin.sym} 940 1740 0 1 {name=l238 lab=g2}
+N 1000 1710 1000 1690 {lab=vdd}
+C {devices/lab_pin.sym} 1000 1690 0 0 {name=l239 lab=vdd}
+N 1000 1740 1020 1740 {lab=vdd}
+C {devices/lab_pin.sym} 1020 1740 0 0 {name=l240 lab=vdd}

@@ -19,11 +19,11 @@ C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
-T {sense: 0.5 pF, 2.8x the sink gates} -40 50 0 0 0.2 0.2 {}
+T {sense: 0.5 pF, about the cmfb sink gates} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 sig_type=std_logic lab=outn}
-T {sense: 0.5 pF, 2.8x the sink gates} 260 50 0 0 0.2 0.2 {}
+T {sense: 0.5 pF, about the cmfb sink gates} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l5 sig_type=std_logic lab=rtp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l6 sig_type=std_logic lab=rbp}

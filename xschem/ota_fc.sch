@@ -34,11 +34,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=tail}
-T {tail: 16 bias units, 0.35 mA, SR 25 V/us into 7.1 pF} -40 50 0 0 0.2 0.2 {}
+T {tail: 20 bias units, 0.46 mA, for GBW into 7.1 pF} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.18
-W=120
-nf=12
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l8 sig_type=std_logic lab=foldn}
-T {input: short and wide for low Vov, vcmi 0.36 V at 1.62 V} 260 50 0 0 0.2 0.2 {}
+T {input: L 0.18 for gain, W 160 for tail headroom at 1.62 V, -40 C} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
 L=0.18
-W=120
-nf=12
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=foldp}
-T {input: short and wide for low Vov, vcmi 0.36 V at 1.62 V} 560 50 0 0 0.2 0.2 {}
+T {input: L 0.18 for gain, W 160 for tail headroom at 1.62 V, -40 C} 560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4
 L=0.5
 W=128
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l20 sig_type=std_logic lab=outp}
-T {pmos cascode: minimum L for a high fold pole} 1160 50 0 0 0.2 0.2 {}
+T {pmos cascode: L 0.3 for gain, pole far above GBW} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6
 L=0.3
 W=32
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l24 sig_type=std_logic lab=foldp}
-T {nmos cascode: minimum L for a high fold pole} 1460 50 0 0 0.2 0.2 {}
+T {nmos cascode: L 0.3 for gain, fold pole far above GBW} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7
 L=1.0
 W=72
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {sink: 8 bias units from vbn} -40 310 0 0 0.2 0.2 {}
+T {sink: 9 bias units from vbn, L 1 for output resistance} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M8
 L=1.0
 W=72
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l29 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {sink: 8 bias units steered by cmfb} 260 310 0 0 0.2 0.2 {}
+T {sink: 9 bias units steered by cmfb} 260 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M10
 L=0.5
 W=128
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l37 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l40 sig_type=std_logic lab=outn}
-T {pmos cascode: minimum L for a high fold pole} 860 310 0 0 0.2 0.2 {}
+T {pmos cascode: L 0.3 for gain, pole far above GBW} 860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M12
 L=0.3
 W=32
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1220 230 0 1 {name=l41 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l42 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l44 sig_type=std_logic lab=foldn}
-T {nmos cascode: minimum L for a high fold pole} 1160 310 0 0 0.2 0.2 {}
+T {nmos cascode: L 0.3 for gain, fold pole far above GBW} 1160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M13
 L=1.0
 W=72
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l45 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l46 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {sink: 8 bias units from vbn} 1460 310 0 0 0.2 0.2 {}
+T {sink: 9 bias units from vbn, L 1 for output resistance} 1460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M14
 L=1.0
 W=72
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l49 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {sink: 8 bias units steered by cmfb} -40 570 0 0 0.2 0.2 {}
+T {sink: 9 bias units steered by cmfb} -40 570 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 520 0 0 {name=C1
 m=1
 value=15f
