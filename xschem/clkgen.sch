@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 2040 370 0 0 {name=l63 lab=vdd}
 N 2040 420 2060 420 {lab=vdd}
 C {devices/lab_pin.sym} 2060 420 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MD1an
-L=1.9
+L=1.95
 W=0.42
 nf=1
 mult=1
@@ -393,7 +393,7 @@ N 220 670 220 690 {lab=vss}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l67 lab=vss}
 N 220 640 240 640 {lab=vss}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l68 lab=vss}
-T {nfet L 1.9: pd fall lag, a slow nfet spreads less than a slow pfet} 250 570 0 0 0.25 0.25 {}
+T {nfet L 1.95: pd fall lag, a slow nfet spreads less than a slow pfet} 250 570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 640 0 0 {name=MD1ap
 L=0.15
 W=1
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 480 590 0 0 {name=l71 lab=vdd}
 N 480 640 500 640 {lab=vdd}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l72 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MD1xn
-L=1.7
+L=1.55
 W=0.42
 nf=1
 mult=1
@@ -438,7 +438,7 @@ N 740 670 740 690 {lab=vss}
 C {devices/lab_pin.sym} 740 690 0 0 {name=l75 lab=vss}
 N 740 640 760 640 {lab=vss}
 C {devices/lab_pin.sym} 760 640 0 0 {name=l76 lab=vss}
-T {nfet L 1.7: pd rise lag} 770 570 0 0 0.25 0.25 {}
+T {nfet L 1.55: pd rise lag} 770 570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=MD1xp
 L=0.15
 W=1
@@ -996,7 +996,7 @@ C {devices/lab_pin.sym} 1000 1250 0 0 {name=l175 lab=vdd}
 N 1000 1300 1020 1300 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l176 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MD2an
-L=1.9
+L=1.95
 W=0.42
 nf=1
 mult=1
@@ -1017,7 +1017,7 @@ N 1260 1330 1260 1350 {lab=vss}
 C {devices/lab_pin.sym} 1260 1350 0 0 {name=l179 lab=vss}
 N 1260 1300 1280 1300 {lab=vss}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l180 lab=vss}
-T {nfet L 1.9: pd fall lag, a slow nfet spreads less than a slow pfet} 1290 1230 0 0 0.25 0.25 {}
+T {nfet L 1.95: pd fall lag, a slow nfet spreads less than a slow pfet} 1290 1230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MD2ap
 L=0.15
 W=1
@@ -1041,7 +1041,7 @@ C {devices/lab_pin.sym} 1520 1250 0 0 {name=l183 lab=vdd}
 N 1520 1300 1540 1300 {lab=vdd}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l184 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MD2xn
-L=1.7
+L=1.55
 W=0.42
 nf=1
 mult=1
@@ -1062,7 +1062,7 @@ N 1780 1330 1780 1350 {lab=vss}
 C {devices/lab_pin.sym} 1780 1350 0 0 {name=l187 lab=vss}
 N 1780 1300 1800 1300 {lab=vss}
 C {devices/lab_pin.sym} 1800 1300 0 0 {name=l188 lab=vss}
-T {nfet L 1.7: pd rise lag} 1810 1230 0 0 0.25 0.25 {}
+T {nfet L 1.55: pd rise lag} 1810 1230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1300 0 0 {name=MD2xp
 L=0.15
 W=1

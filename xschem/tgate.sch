@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l4 lab=vss}
 T {W 16: helps the pfet below 0.6 V} 250 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M2
 L=0.35
-W=48
+W=56
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,7 +55,7 @@ N 480 170 480 150 {lab=b}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l7 lab=b}
 N 480 200 500 200 {lab=vdd}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l8 lab=vdd}
-T {W 48: 563 Ohm at 0.85 V, ss_cold} 510 130 0 0 0.25 0.25 {}
+T {W 56: R_on under 600 Ohm at ss_cold, worst near 0.9 V} 510 130 0 0 0.25 0.25 {}
 C {devices/capa.sym} 720 200 0 0 {name=C1
 m=1
 value=2f
