@@ -31,13 +31,14 @@ print i_on_ua
 set target = "$&i_on"
 
 * fast ramp
+* A generator that never starts is timed to the end of the window, so the row fails on its figure.
 tran 5n 11u uic
 let ib = i(vmeter)
 meas tran t_fast when ib=$target*0.95 cross=last
 meas tran i_fast find ib at=11u
 if i_fast < $target*0.95
-  meas tran t_fast_stuck when ib=1
-  let t_fast = t_fast_stuck
+  echo "fast ramp: the bias current never reached 95 % of its conducting state"
+  let t_fast = 11u
 end
 let t_fast_us = (t_fast - 1u)*1e6
 set fast_us = "$&t_fast_us"
@@ -50,8 +51,8 @@ let ib = i(vmeter)
 meas tran t_slow when ib=$target*0.95 cross=last
 meas tran i_slow find ib at=60u
 if i_slow < $target*0.95
-  meas tran t_slow_stuck when ib=1
-  let t_slow = t_slow_stuck
+  echo "slow ramp: the bias current never reached 95 % of its conducting state"
+  let t_slow = 60u
 end
 let t_slow_us = (t_slow - 50u)*1e6
 

@@ -16,23 +16,22 @@ def _check_positive(name, value):
         raise ValueError(f"{name} must be finite and positive, got {value!r}")
 
 
-def biquad_transfers(d=D, k1=K1, k2=K2):
-    """Magnitudes of the transfers from eB and eL to B, as functions of f / fs."""
+def _transfer(d, k1, k2, numerator):
+    """|numerator(z)| / |D(z)| on the unit circle, as a function of f / fs."""
     for name, value in (("d", d), ("k1", k1), ("k2", k2)):
         _check_positive(name, value)
 
-    def denominator(z):
-        return z**2 - (2 - d - k1 * k2) * z + (1 - d)
-
-    def from_bp(f_over_fs):
+    def magnitude(f_over_fs):
         z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
-        return np.abs(z - 1) / np.abs(denominator(z))
+        return np.abs(numerator(z)) / np.abs(z**2 - (2 - d - k1 * k2) * z + (1 - d))
 
-    def from_lp(f_over_fs):
-        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
-        return k1 / np.abs(denominator(z))
+    return magnitude
 
-    return from_bp, from_lp
+
+def biquad_transfers(d=D, k1=K1, k2=K2):
+    """Magnitudes of the transfers from eB and eL to B, as functions of f / fs."""
+    return (_transfer(d, k1, k2, lambda z: z - 1),
+            _transfer(d, k1, k2, lambda z: np.full_like(z, k1)))
 
 
 def read_transfers(d=D, k1=K1, k2=K2):
@@ -42,21 +41,8 @@ def read_transfers(d=D, k1=K1, k2=K2):
     the next phase e. It reaches the loop only through the branches that sample the output, so a noise m
     on B sees (z - 1)^2 / D and a noise on L sees k1 (z - 1) / D.
     """
-    for name, value in (("d", d), ("k1", k1), ("k2", k2)):
-        _check_positive(name, value)
-
-    def denominator(z):
-        return z**2 - (2 - d - k1 * k2) * z + (1 - d)
-
-    def at_bp(f_over_fs):
-        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
-        return np.abs(z - 1) ** 2 / np.abs(denominator(z))
-
-    def at_lp(f_over_fs):
-        z = np.exp(2j * np.pi * np.asarray(f_over_fs, dtype=float))
-        return k1 * np.abs(z - 1) / np.abs(denominator(z))
-
-    return at_bp, at_lp
+    return (_transfer(d, k1, k2, lambda z: (z - 1) ** 2),
+            _transfer(d, k1, k2, lambda z: k1 * (z - 1)))
 
 
 def inband_variance(variance_per_sample, transfer_mag, fs, f_lo, f_hi):

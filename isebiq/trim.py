@@ -35,8 +35,8 @@ def predict(f0_hz, q, fcode, qcode, new_fcode, new_qcode, fs=FS):
     """f0 and Q expected at (new_fcode, new_qcode) from a measurement at (fcode, qcode).
 
     fcode scales C25 of int_lp, so k2 goes as 1/r_f. qcode scales Cd, so d goes
-    as r_q. The pole equation is solved exactly, which also carries the small
-    shift of f0 with qcode (about 0.3 % a step, in the same sense as Q).
+    as r_q. The pole equation is solved exactly, so the small shift of f0 with
+    qcode (about 0.04 % a step, against Q) is carried too.
     """
     d, loop = _poles_to_coefficients(f0_hz, q, fs)
     d *= bank_ratio(new_qcode) / bank_ratio(qcode)
