@@ -29,7 +29,49 @@ still gives an exact Q.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/isebiq.toml` (the run `make check` makes in CI),
+simulated on the schematics with estimated wire loads at tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C). Nothing is extracted yet, and the model is not built yet. The range is
+the least and greatest value over the corners.
+
+| row | figure | limit | result | source |
+|---|---|---|---|---|
+| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 497.99 kHz | schematic |
+| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 497.02 to 497.99 kHz | schematic |
+| f0_trim | f0 after trim | 492.5 to 507.5 kHz | 497.68 to 502.24 kHz | schematic |
+| q_trim | Q after trim | 4.8 to 5.2 | 4.981 to 5.022 | schematic |
+| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.980 to 4.983 | schematic |
+| hd3 | HD3 at 500 kHz | at most -60 dBc | -67.4 to -66.8 dBc | schematic |
+| hd3_swing | output swing for hd3 | at least 1 Vpp | 1.171 to 1.193 Vpp | schematic |
+| hd3_stretch | HD3, stretch | at most -66 dBc | -66.8 dBc worst (met) | schematic |
+| dr | dynamic range over 450 to 550 kHz | at least 66 dB | 67.5 to 70.5 dB | estimate from kT/C and .noise on the schematic |
+| pm | OTA phase margin, lowest of both integrators in both phases | at least 60 deg | 86.6 to 87.3 deg | schematic |
+| cm_pm | CM loop phase margin, same four loops | at least 45 deg | 64.0 to 71.7 deg | schematic |
+| power | supply power, clock running, 1.8 V, 27 C | at most 5.5 mW | 3.29 mW | schematic |
+| startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 0.25 us | schematic |
+| model_agree | model f0 against transistors | within 1 % | not built | |
+| q_a40 | Q with A = 40 dB, stretch | 4.8 to 5.2 | not built | |
+
+The project's own rows hold the block budgets:
+
+| row | figure | limit | result | source |
+|---|---|---|---|---|
+| ota_gain | OTA DC gain, loaded | at least 45 dB | 54.5 to 56.9 dB | schematic |
+| ota_gbw | OTA unity-gain frequency | at least 60 MHz | 48.7 to 81.5 MHz (missed at ss_hot and ss_cold, pending) | schematic |
+| ota_tail | OTA tail headroom | at least 0.25 V | 0.250 to 0.820 V | schematic |
+| tgate_ron | tgate R_on over 0.3 to 1.3 V | at most 600 Ohm | 104 to 543 Ohm | schematic |
+| clk_nonoverlap | p1/p2 non-overlap | 1.5 to 4 ns | 1.97 to 3.67 ns | schematic |
+| clk_lag_min, clk_lag_max | lag of p1d, p2d | 0.5 to 1 ns | 0.508 to 0.986 ns | schematic |
+| clk_polarity | p1 high while clk is high | 1 | 1 | schematic |
+| clk_power | clock generator power | at most 0.3 mW | 0.062 to 0.120 mW | schematic |
+
+The dynamic range is an estimate, because ngspice has no periodic noise analysis and its devices make no
+noise in a transient. The noise bench adds the kT/C of every switched capacitor and the OTAs' closed-loop
+noise in each frozen phase, integrated over the whole band as a variance per sample, each through its own
+discrete-time transfer to the output (`isebiq/noisebench.py`).
+
+Open items, such as the model, the drawn integrator and the missed GBW budget, are listed in
+`signoff/pending`. A whole CI run (`.ci/run`) took CI_TIME on this machine's 8 cores.
 
 ## Commands
 
