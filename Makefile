@@ -30,9 +30,9 @@ build/xschem/%.spice: xschem/%.sch
 
 # whole biquad at typical: ring-down, f0 and Q, a plot
 sim: netlist
-	signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
+	set -o pipefail; signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
 	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
-	@grep -E '^ *(f0_khz|q|ring_vpk) *=' build/sim.log
+	@grep '^ringdown tt:' build/sim.log
 
 # tester's trim at typical: estimate, code choice, confirmation
 trim: netlist

@@ -60,8 +60,11 @@ First review
    * - R8
      - A tone that starts at full amplitude leaves its natural response at -68 to -75 dBc after 16 us.
      - minor
-     - The tone ramps in over its first 4 us.
-     - ``tests/test_tone.py`` on a linear response with the bench's envelope
+     - The tone ramps in over its first 4 us. Its test shows that the ramp leaves about -73 dBc, not
+       below -80 dBc, because the envelope still settles with the 3.2 us time constant. That is below
+       both HD3 rows, so the 16 us settle is kept.
+     - ``tests/test_tone.py`` on a linear response with the bench's envelope (the -80 dBc case is a
+       listed expected failure)
    * - R9
      - 0.7 mA gives 25 V/us a side, not the 40 V/us first asked for.
      - minor

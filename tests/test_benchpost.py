@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from isebiq import benchpost
+
+PERIOD = 125e-9
+STEP = 0.5e-9
+P1_LAG = 3e-9
+
+
+def damped(n, f0, q):
+    sigma = np.pi * f0 / q
+    t = n * PERIOD
+    return np.exp(-sigma * t) * np.cos(2 * np.pi * f0 * np.sqrt(1 - 1 / (4 * q * q)) * t)
+
+
+def write_run(path, in_p1, in_p2, stop):
+    """A wrdata file: clk high in the first half period, B holding one value in p1 and another in p2.
+
+    p1 follows clk 3 ns late, as clkgen's p1 does, so B still holds its p1 value at clk's falling edge.
+    """
+    time = np.arange(0, stop, STEP)
+    period, phase = np.divmod(time, PERIOD)
+    high = (phase >= P1_LAG) & (phase < PERIOD / 2 + P1_LAG)
+    edge = 0.5e-9
+    clock = np.interp(phase, [0, edge, PERIOD / 2, PERIOD / 2 + edge, PERIOD], [0, 1.8, 1.8, 0, 0])
+    b = np.where(high, in_p1(period), in_p2(period))
+    columns = np.column_stack([time, clock, time, 0.9 + b / 2, time, 0.9 - b / 2])
+    np.savetxt(path, columns)
+
+
+def ring_from(start):
+    first = int(np.ceil(start / PERIOD))
+    return lambda n, f0, q: np.where(n >= first, 0.5 * damped(n - first, f0, q), 0.0)
+
+
+def test_ringdown_reads_p1_values(tmp_path):
+    ring = ring_from(benchpost.RING_START)
+    path = tmp_path / "ringdown.txt"
+    write_run(path, lambda n: ring(n, 500e3, 5.0) + 0.01, lambda n: ring(n, 400e3, 2.0), 16.4e-6)
+    figures = benchpost.ringdown_figures(path)
+    assert figures["f0_khz"] == pytest.approx(500.0, rel=2e-3)
+    assert figures["q"] == pytest.approx(5.0, rel=5e-3)
+
+
+def test_ringdown_ignores_p2_values(tmp_path):
+    # the same run with the phases swapped must read the other ring
+    ring = ring_from(benchpost.RING_START)
+    path = tmp_path / "ringdown.txt"
+    write_run(path, lambda n: ring(n, 400e3, 2.0), lambda n: ring(n, 500e3, 5.0), 16.4e-6)
+    assert benchpost.ringdown_figures(path)["f0_khz"] == pytest.approx(400.0, rel=5e-3)
+
+
+def test_tone_reads_p1_values(tmp_path):
+    def tone(n, third):
+        phase = 2 * np.pi * 500e3 * n * PERIOD
+        return 0.55 * np.sin(phase) + third * 0.55 * np.sin(3 * phase)
+
+    path = tmp_path / "tone.txt"
+    write_run(path, lambda n: tone(n, 10 ** (-70 / 20)), lambda n: tone(n, 10 ** (-40 / 20)), 25.2e-6)
+    hd3_dbc, vout_vpp = benchpost.tone_figures(path).values()
+    assert hd3_dbc == pytest.approx(-70.0, abs=0.1)
+    assert vout_vpp == pytest.approx(1.1, rel=1e-3)
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "ringdown.txt"
+    write_run(path, lambda n: 0 * n, lambda n: 0 * n, 8e-6)
+    with pytest.raises(ValueError):
+        benchpost.ringdown_figures(path)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        benchpost.ringdown_figures(tmp_path / "ringdown.txt")
+
+
+def test_main_exit_codes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["benchpost", "ringdown"]) == 1
+    assert benchpost.main(["benchpost", "nothing"]) == 2

@@ -71,7 +71,13 @@ noise in each frozen phase, integrated over the whole band as a variance per sam
 discrete-time transfer to the output (`isebiq/noisebench.py`).
 
 Open items, such as the model, the drawn integrator and the missed GBW budget, are listed in
-`signoff/pending`. A whole CI run (`.ci/run`) took CI_TIME on this machine's 8 cores.
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone) took 377 s on this machine's 8 cores, 42 minutes of CPU.
+
+The ring-down at tt from the same run, as `make sim` draws it (`isebiq/plot.py`): the differential
+output in grey, and in red its samples at clk's falling edges, which are the filter's output. Between them
+the grey trace shows what bpp/bpn carry in p2.
+
+![ring-down at tt](doc/ringdown.png)
 
 ## Commands
 
