@@ -103,7 +103,8 @@ Second review
      - serious
      - p1 is high while clk is high, and bpp/bpn are valid at clk's falling edge. The benches sample B
        at the clk pin's falling edges.
-     - ``isebiq/benchpost.py``; clkgen bench (``polarity``); the port table of the README
+     - ``isebiq/benchpost.py`` and ``tests/test_benchpost.py`` (p1 and p2 values swapped); row
+       clk_polarity; the port table of the README
    * - S4
      - Phase margin was defined for one OTA, but int_lp's OTA sees a lighter load in its phase o.
      - serious

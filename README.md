@@ -95,7 +95,7 @@ and runs `make check`.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, common mode vdd/2 +- 0.2 V, sampled in p1 |
+| inp, inn | in | differential input, common mode vdd/2, sampled in p1 |
 | bpp, bpn | out | band-pass output, valid at clk's falling edge (the end of p1); in p2 it carries C13's charge and must not be sampled |
 | clk | in | 8 MHz, 50 % duty; p1 is high while clk is high |
 | fcode3..fcode0 | in | centre-frequency trim, static, code 8 nominal |
