@@ -85,6 +85,8 @@ the grey trace shows what bpp/bpn carry in p2.
 |---|---|
 | `make sim` | the whole biquad on transistors at typical: one ring-down at codes 8/8, prints f0 and Q, writes `build/ringdown.png` |
 | `make check` | CI's test: netlists from the schematics, the measurement tests, then `signoff run signoff/isebiq.toml` on every corner |
+| `make trim` | the tester's trim at typical, as the trim bench runs it |
+| `make generate` | rewrites the schematics and OTA decks that scripts type out (`xschem/generate/`, `benches/generate_ota_decks.py`) |
 
 The project needs `signoff`, its sign-off command, as well as ngspice, xschem and the SKY130 PDK under
 `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means
@@ -120,5 +122,5 @@ corner.
 
 ## Layout and area
 
-Not drawn yet. The capacitors total about 62 pF of MIM (about 31,000 um2), so the macro is expected near
-0.07 mm2.
+Not drawn yet. The schematics hold about 80 pF of MIM, 20 pF of it the references' decoupling, or about
+40,000 um2 at 2 fF/um2, so the macro is expected near 0.08 mm2.
