@@ -3,7 +3,7 @@
 .subckt int_bp inp inn bpp bpn lpp lpn qcode0 qcode1 qcode2 qcode3
 + p1 p1d p2 p2d p1b p1db p2b p2db vcmi vcmo vbp vbpc vbnc vbn vbcm vdd vss
 
-* Switches on X and vcmi are nfet_01v8_lvt 4/0.15 (about 330 Ohm at ss_cold, 2.6 ns on C25) and open on
+* Switches on X and vcmi are nfet_01v8_lvt 4/0.15 (280 Ohm at ss_cold at vcmi, 2.2 ns on C25) and open on
 * p, ahead of the tgates on pd, so their charge does not depend on the signal.
 
 * amplifier and common-mode feedback
