@@ -52,7 +52,7 @@ LABELS_ON_PINS = Layout(
     version="xschem version=3.4.5 file_version=1.2\n", ports_at=(-300, 0), port_pitch=40,
     origin=(0, 0), pitch=(300, 260), columns=6, stub=0, labels_in_symbol_order=True,
     flip_left_labels=False, label_extra="sig_type=std_logic ",
-    capa_tail="\nfootprint=1206\ndevice=\"ceramic capacitor\"", note_offset=(-40, 50), note_size="0.2",
+    capa_tail="\n", note_offset=(-40, 50), note_size="0.2",
     stamp_at=(-300, -100))
 
 LABELS_ON_STUBS = Layout(
