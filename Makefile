@@ -11,16 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist generate sim trim check test signoff clean
+.PHONY: all netlist sim trim check test signoff clean
 
 all: netlist
 
 netlist: $(NETLISTS)
-
-# leaf-cell schematics and OTA decks from their scripts, never a build prerequisite
-generate:
-	$(PYTHON) -m xschem.generate
-	$(PYTHON) benches/generate_ota_decks.py
 
 # xschem wants its own folder under HOME, and runs started together share undo files
 build/xschem/%.spice: xschem/%.sch

@@ -5,7 +5,8 @@ clkgen: two-phase clocks into their macro loads
 .param vsig=0.8
 .option num_threads=1
 
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 0.2
 vgnd vss 0 0
 vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n {tper})
 rclk clks clk 50
@@ -49,7 +50,7 @@ xt2_13 sn sn p2d p2db vdd vss tgate
 xt2_14 sn sn p2d p2db vdd vss tgate
 
 * early lines: 6 X-node switches, and two cmfb_sc inputs taken as two more
-.param ws=4
+.param ws=5.2
 .param as1='ws/2*0.29'
 .param as2='ws*0.29'
 .param ps1='ws/2+2*0.29'

@@ -34,7 +34,15 @@ rinn inns inn 100
 
 xdut inp inn bpp bpn clk fcode0 fcode1 fcode2 fcode3 qcode0 qcode1 qcode2 qcode3 vdd 0 isebiq
 
-* next stage input branch
-xldp bpp vcmin sky130_fd_pr__cap_mim_m3_1 w=17.06 l=17.06
-xldn bpn vcmin sky130_fd_pr__cap_mim_m3_1 w=17.06 l=17.06
+* next stage's input branch, 4 units a side
+xldp_1 vcmin bpp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldp_2 vcmin bpp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldp_3 vcmin bpp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldp_4 vcmin bpp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldn_1 vcmin bpn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldn_2 vcmin bpn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldn_3 vcmin bpn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xldn_4 vcmin bpn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cldp bpp 0 16f
+cldn bpn 0 16f
 

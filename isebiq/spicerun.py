@@ -26,10 +26,32 @@ def bench_body(path):
     return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
+
+def drop_subckts(body, names):
+    """The body without its own definitions of the named subcircuits."""
+    names = {name.lower() for name in names}
+    kept, skipping = [], False
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
 def run(folder, name, header, netlist, body, minutes=30):
-    """Write folder/name.sp, run ngspice there and return its log; raise on any failure."""
+    """Write folder/name.sp, run ngspice there and return its log; raise on any failure.
+
+    A block that the netlist defines (a drawn and extracted int_bp, say) replaces the deck's own copy.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    body = drop_subckts(body, SUBCKT.findall(Path(netlist).read_text()))
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}.end\n")
     try:
