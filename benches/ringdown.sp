@@ -4,15 +4,16 @@ isebiq ring-down, whole biquad on transistors
 .include harness.spice
 
 * two cycles of a 500 kHz square wave, 0.7 V differential, edges inside p2
-vbp inps vcmin pwl(0 0 2.09375u 0 2.09875u 0.35 3.09375u 0.35 3.09875u -0.35 4.09375u -0.35
-+ 4.09875u 0.35 5.09375u 0.35 5.09875u -0.35 6.09375u -0.35 6.09875u 0)
-vbn inns vcmin pwl(0 0 2.09375u 0 2.09875u -0.35 3.09375u -0.35 3.09875u 0.35 4.09375u 0.35
-+ 4.09875u -0.35 5.09375u -0.35 5.09875u 0.35 6.09375u 0.35 6.09875u 0)
+* The burst waits 8 us for the outputs' common mode, which starts at vdd, to settle.
+vbp inps vcmin pwl(0 0 8.09375u 0 8.09875u 0.35 9.09375u 0.35 9.09875u -0.35 10.09375u -0.35
++ 10.09875u 0.35 11.09375u 0.35 11.09875u -0.35 12.09375u -0.35 12.09875u 0)
+vbn inns vcmin pwl(0 0 8.09375u 0 8.09875u -0.35 9.09375u -0.35 9.09875u 0.35 10.09375u 0.35
++ 10.09875u -0.35 11.09375u -0.35 11.09875u 0.35 12.09375u 0.35 12.09875u 0)
 
 .save v(clk) v(bpp) v(bpn)
 .control
 set num_threads=1
-tran 1n 16.4u
+tran 1n 22.4u
 wrdata ringdown.txt v(clk) v(bpp) v(bpn)
 .endc
 .end

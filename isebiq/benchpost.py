@@ -9,11 +9,13 @@ import numpy as np
 from isebiq import ringdown, sampling, tone
 
 FS = 8e6
-# the ring-down burst ends at 6.09875 us; the fit starts one period later
-RING_START = 6.2e-6
+
+# burst from 8.09 to 12.1 us, then 10 us of ring
+RING_START = 12.2e-6
 RING_SAMPLES = 80
-# tone ramp starts at 1 us, 16 us of settling, then 4 cycles of 500 kHz
-TONE_START = 17.0e-6
+
+# ramp from 8 us, capture 16 us later: 4 cycles of 500 kHz
+TONE_START = 24.0e-6
 TONE_SAMPLES = 64
 
 

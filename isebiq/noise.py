@@ -5,7 +5,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 GRID_POINTS = 2001
 
-# int_bp and int_lp at f0 = 500 kHz, Q = 5, fs = 8 MHz
+# the plan's coefficients for f0 = 500 kHz, Q = 5 at fs = 8 MHz (models in the tests)
 D = 0.07553
 K1 = 0.38264
 K2 = 0.38264
@@ -28,13 +28,13 @@ def _transfer(d, k1, k2, numerator):
     return magnitude
 
 
-def biquad_transfers(d=D, k1=K1, k2=K2):
-    """Magnitudes of the transfers from eB and eL to B, as functions of f / fs."""
+def biquad_transfers(d, k1, k2):
+    """Magnitudes to B from a charge added to each integrator's state (referred to its C25)."""
     return (_transfer(d, k1, k2, lambda z: z - 1),
             _transfer(d, k1, k2, lambda z: np.full_like(z, k1)))
 
 
-def read_transfers(d=D, k1=K1, k2=K2):
+def read_transfers(d, k1, k2):
     """Magnitudes to B from noise frozen on each output at the end of its phase e.
 
     Such noise (C13's reset charge, the OTA's own) is not integrated: C13 hands its charge back to C25 in
@@ -61,23 +61,29 @@ def inband_variance(variance_per_sample, transfer_mag, fs, f_lo, f_hi):
     return float(np.sum((density[1:] + density[:-1]) * np.diff(f)) / 2)
 
 
-def ktc_variance(branches_farad, c25_farad, temp_c, samplings=2):
-    """kT/C variance per sample referred to one integrator's state, one side.
+def ktc_variance(capacitors_farad, c25_farad, temp_c, samplings=2):
+    """kT/C charge variance per sample referred to one integrator's state, one side.
 
-    A branch capacitor is sampled twice a period, C13 once (at the end of phase e). C25 is not counted
-    because both its plates are switched and its charge is never reset.
+    A branch capacitor is sampled twice a period, a charge frozen at one switch opening once. C25 itself
+    is not counted because both its plates are switched and its charge is never reset.
     """
-    branches = [float(c) for c in branches_farad]
-    if not branches:
-        raise ValueError("no branch capacitors")
-    for c in branches:
-        _check_positive("branch capacitance", c)
+    capacitors = [float(c) for c in capacitors_farad]
+    if not capacitors:
+        raise ValueError("no capacitors")
+    for c in capacitors:
+        _check_positive("capacitance", c)
     _check_positive("C25", c25_farad)
     kelvin = temp_c + 273.15
     _check_positive("absolute temperature", kelvin)
     if samplings not in (1, 2):
         raise ValueError(f"samplings must be 1 or 2, got {samplings!r}")
-    return samplings * BOLTZMANN * kelvin * sum(branches) / c25_farad**2
+    return samplings * BOLTZMANN * kelvin * sum(capacitors) / c25_farad**2
+
+
+def series(first, second):
+    _check_positive("capacitance", first)
+    _check_positive("capacitance", second)
+    return first * second / (first + second)
 
 
 def dynamic_range_db(total_rms, signal_rms=1 / (2 * np.sqrt(2))):

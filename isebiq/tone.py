@@ -1,4 +1,4 @@
-"""Third harmonic of a coherently sampled tone."""
+"""Third harmonic of a coherently sampled tone, Hann-windowed."""
 
 import numpy as np
 
@@ -6,18 +6,29 @@ SAMPLES_PER_CYCLE = 16
 MIN_AMPLITUDE = 1e-6
 
 
+def _hann(count):
+    # periodic form, so a coherent tone falls in exactly three bins
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+
 def hd3(samples, cycles=4):
+    """Return (HD3 in dBc, peak-to-peak amplitude of the fundamental)."""
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1 or x.size != SAMPLES_PER_CYCLE * cycles:
         raise ValueError(f"expected {SAMPLES_PER_CYCLE * cycles} samples for {cycles} cycles, got {x.size}")
     if not np.all(np.isfinite(x)):
         raise ValueError("non-finite sample in tone capture")
 
-    spectrum = np.fft.rfft(x - x.mean())
-    amplitude = 2 * np.abs(spectrum) / x.size
-    fundamental, third = amplitude[cycles], amplitude[3 * cycles]
-    if fundamental < MIN_AMPLITUDE:
-        raise ValueError(f"fundamental too small ({fundamental:.3g} V)")
+    # A decaying start transient leaks into every bin of a plain DFT. Under the Hann window it stays
+    # near the fundamental, so the harmonic bins read the circuit, not the bench.
+    window = _hann(x.size)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    fundamental = power[cycles - 1:cycles + 2].sum()
+    third = power[3 * cycles - 1:3 * cycles + 2].sum()
+
+    amplitude = 2 * np.sqrt(fundamental / (x.size * np.sum(window**2)))
+    if amplitude < MIN_AMPLITUDE:
+        raise ValueError(f"fundamental too small ({amplitude:.3g} V)")
     if third == 0:
         raise ValueError("third harmonic is exactly zero")
-    return 20 * np.log10(third / fundamental), 2 * fundamental
+    return 10 * np.log10(third / fundamental), 2 * amplitude

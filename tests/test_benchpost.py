@@ -37,7 +37,7 @@ def ring_from(start):
 def test_ringdown_reads_p1_values(tmp_path):
     ring = ring_from(benchpost.RING_START)
     path = tmp_path / "ringdown.txt"
-    write_run(path, lambda n: ring(n, 500e3, 5.0) + 0.01, lambda n: ring(n, 400e3, 2.0), 16.4e-6)
+    write_run(path, lambda n: ring(n, 500e3, 5.0) + 0.01, lambda n: ring(n, 400e3, 2.0), 22.4e-6)
     figures = benchpost.ringdown_figures(path)
     assert figures["f0_khz"] == pytest.approx(500.0, rel=2e-3)
     assert figures["q"] == pytest.approx(5.0, rel=5e-3)
@@ -47,20 +47,39 @@ def test_ringdown_ignores_p2_values(tmp_path):
     # the same run with the phases swapped must read the other ring
     ring = ring_from(benchpost.RING_START)
     path = tmp_path / "ringdown.txt"
-    write_run(path, lambda n: ring(n, 400e3, 2.0), lambda n: ring(n, 500e3, 5.0), 16.4e-6)
+    write_run(path, lambda n: ring(n, 400e3, 2.0), lambda n: ring(n, 500e3, 5.0), 22.4e-6)
     assert benchpost.ringdown_figures(path)["f0_khz"] == pytest.approx(400.0, rel=5e-3)
 
 
-def test_tone_reads_p1_values(tmp_path):
-    def tone(n, third):
-        phase = 2 * np.pi * 500e3 * n * PERIOD
-        return 0.55 * np.sin(phase) + third * 0.55 * np.sin(3 * phase)
+def tone(n, third):
+    phase = 2 * np.pi * 500e3 * n * PERIOD
+    return 0.55 * np.sin(phase) + third * 0.55 * np.sin(3 * phase)
 
+
+def test_tone_reads_p1_values(tmp_path):
     path = tmp_path / "tone.txt"
-    write_run(path, lambda n: tone(n, 10 ** (-70 / 20)), lambda n: tone(n, 10 ** (-40 / 20)), 25.2e-6)
+    write_run(path, lambda n: tone(n, 10 ** (-70 / 20)), lambda n: tone(n, 10 ** (-40 / 20)), 32.2e-6)
     hd3_dbc, vout_vpp = benchpost.tone_figures(path).values()
     assert hd3_dbc == pytest.approx(-70.0, abs=0.1)
     assert vout_vpp == pytest.approx(1.1, rel=1e-3)
+
+
+def test_tone_window_starts_after_settling(tmp_path):
+    # the capture must begin 16 us after the ramp that starts at 8 us, not earlier
+    first = int(np.ceil(benchpost.TONE_START / PERIOD))
+    assert benchpost.TONE_START == pytest.approx(24e-6)
+
+    def in_p1(n):
+        return np.where(n >= first, tone(n, 10 ** (-70 / 20)), tone(n, 10 ** (-30 / 20)))
+
+    path = tmp_path / "tone.txt"
+    write_run(path, in_p1, in_p1, 32.2e-6)
+    assert benchpost.tone_figures(path)["hd3_dbc"] == pytest.approx(-70.0, abs=0.1)
+
+
+def test_ringdown_window_starts_after_the_burst():
+    assert benchpost.RING_START > 12.1e-6
+    assert benchpost.RING_START + benchpost.RING_SAMPLES * PERIOD < 22.4e-6
 
 
 def test_short_run_fails(tmp_path):
@@ -70,9 +89,27 @@ def test_short_run_fails(tmp_path):
         benchpost.ringdown_figures(path)
 
 
-def test_missing_run_fails(tmp_path):
+@pytest.mark.parametrize("measure", [benchpost.ringdown_figures, benchpost.tone_figures])
+def test_missing_run_fails(tmp_path, measure):
     with pytest.raises(ValueError):
-        benchpost.ringdown_figures(tmp_path / "ringdown.txt")
+        measure(tmp_path / "run.txt")
+
+
+def test_short_tone_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    write_run(path, lambda n: tone(n, 1e-3), lambda n: tone(n, 1e-3), 30e-6)
+    with pytest.raises(ValueError):
+        benchpost.tone_figures(path)
+
+
+def test_garbled_tone_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    write_run(path, lambda n: tone(n, 1e-3), lambda n: tone(n, 1e-3), 32.2e-6)
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = "2.4e-05 0.0 2.4e-05 nan 2.4e-05 0.9"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        benchpost.tone_figures(path)
 
 
 def test_main_exit_codes(tmp_path, monkeypatch, capsys):

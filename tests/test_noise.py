@@ -4,6 +4,7 @@ import pytest
 from isebiq import noise
 
 FS = 8e6
+PLAN = (noise.D, noise.K1, noise.K2)
 
 
 def test_white_through_unit_gain():
@@ -40,7 +41,7 @@ def test_monte_carlo_biquad(source):
     for n in range(1, count):
         b[n] = (1 - noise.D) * b[n - 1] + noise.K1 * l_half + (e[n] if source == "bp" else 0)
         l_half = l_half - noise.K2 * b[n] + (e[n] if source == "lp" else 0)
-    from_bp, from_lp = noise.biquad_transfers()
+    from_bp, from_lp = noise.biquad_transfers(*PLAN)
     transfer = from_bp if source == "bp" else from_lp
     expected = noise.inband_variance(1e-6, transfer, FS, 450e3, 550e3)
     assert periodogram_inband(b[1000:], 450e3, 550e3) == pytest.approx(expected, rel=0.1)
@@ -57,20 +58,20 @@ def test_monte_carlo_frozen_output_noise(source):
         b_read[n] = state + (m[n] if source == "bp" else 0)
         l_state = l_state - noise.K2 * b_read[n]
         l_read = l_state + (m[n] if source == "lp" else 0)
-    at_bp, at_lp = noise.read_transfers()
+    at_bp, at_lp = noise.read_transfers(*PLAN)
     transfer = at_bp if source == "bp" else at_lp
     expected = noise.inband_variance(1e-6, transfer, FS, 450e3, 550e3)
     assert periodogram_inband(b_read[1000:], 450e3, 550e3) == pytest.approx(expected, rel=0.1)
 
 
 def test_frozen_noise_is_weaker_than_state_noise():
-    from_bp, _ = noise.biquad_transfers()
-    at_bp, _ = noise.read_transfers()
+    from_bp, _ = noise.biquad_transfers(*PLAN)
+    at_bp, _ = noise.read_transfers(*PLAN)
     assert at_bp(500e3 / FS) == pytest.approx(from_bp(500e3 / FS) * 2 * np.sin(np.pi * 500e3 / FS), rel=1e-9)
 
 
 def test_transfers_peak_near_f0():
-    from_bp, from_lp = noise.biquad_transfers()
+    from_bp, from_lp = noise.biquad_transfers(*PLAN)
     x = np.linspace(0.01, 0.49, 4801)
     assert x[np.argmax(from_bp(x))] * FS == pytest.approx(500e3, rel=0.01)
     assert x[np.argmax(from_lp(x))] * FS == pytest.approx(500e3, rel=0.01)
@@ -82,6 +83,21 @@ def test_ktc_known_value():
     assert variance == pytest.approx(2 * 1.380649e-23 * kelvin / 1e-12, rel=1e-12)
     assert noise.ktc_variance([1e-12], 2e-12, 27) == pytest.approx(noise.ktc_variance([1e-12], 1e-12, 27) / 4)
     assert noise.ktc_variance([1e-12], 1e-12, 27, samplings=1) == pytest.approx(noise.ktc_variance([1e-12], 1e-12, 27) / 2)
+
+
+def test_transfers_follow_the_coefficients():
+    # a larger d damps the peak, a larger k1 k2 moves it up
+    from_bp, _ = noise.biquad_transfers(*PLAN)
+    damped, _ = noise.biquad_transfers(2 * noise.D, noise.K1, noise.K2)
+    assert damped(500e3 / FS) < 0.6 * from_bp(500e3 / FS)
+    x = np.linspace(0.01, 0.49, 4801)
+    higher, _ = noise.biquad_transfers(noise.D, 1.1 * noise.K1, 1.1 * noise.K2)
+    assert x[np.argmax(higher(x))] * FS > 540e3
+
+
+def test_series():
+    assert noise.series(10e-12, 4e-12) == pytest.approx(40e-12 / 14)
+    assert noise.series(3e-12, 6e-12) == noise.series(6e-12, 3e-12) == pytest.approx(2e-12)
 
 
 def test_dynamic_range():
@@ -98,6 +114,9 @@ def test_dynamic_range():
     lambda: noise.inband_variance(1.0, lambda x: np.ones_like(x), FS, 550e3, 450e3),
     lambda: noise.inband_variance(1.0, lambda x: np.full_like(x, np.nan), FS, 450e3, 550e3),
     lambda: noise.dynamic_range_db(0.0),
+    lambda: noise.series(0.0, 1e-12),
+    lambda: noise.biquad_transfers(0.0, noise.K1, noise.K2),
+    lambda: noise.read_transfers(noise.D, -noise.K1, noise.K2),
 ])
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):

@@ -3,58 +3,270 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from isebiq import noise, noisebench
+from isebiq import noise, noisebench, probebench
 
 CASES = Path(__file__).parent / "cases"
-VN2 = {"vn2_bp_e": 3.1e-9, "vn2_bp_o": 2.5e-9, "vn2_lp_e": 2.9e-9, "vn2_lp_o": 2.4e-9}
+ROOT = Path(__file__).resolve().parents[1]
+FS = 8e6
+VN2 = {"vn2_bp_e": 8.334244e-09, "vn2_lp_e": 9.409418e-09, "vn2x_bp_o": 6.05865e-09, "vn2x_lp_o": 8.45245e-09}
+PF = 1e-12
+
+# the first cut's 8 pF design, and the 1.30 scale in units of 207.6 fF
+FIRST_CUT = {"c25_bp": 8.0 * PF, "c13_bp": 3.0 * PF, "cin_bp": 0.593 * PF, "cd_bp": 0.604 * PF,
+             "cf1_bp": 3.06 * PF, "c25_lp": 8.0 * PF, "c13_lp": 3.0 * PF, "cf2_lp": 3.06 * PF}
+UNIT, SMALL = 207.6e-15, 15.7e-15
+SCALED = {"c25_bp": 50 * UNIT, "c13_bp": 19 * UNIT, "cin_bp": 4 * UNIT, "cd_bp": 3 * UNIT + 10 * SMALL,
+          "cf1_bp": 19 * UNIT, "c25_lp": 50 * UNIT, "c13_lp": 19 * UNIT, "cf2_lp": 19 * UNIT}
+
+
+def cells_text():
+    return (CASES / "noise_cells.spice").read_text()
+
+
+def counts(groups):
+    return {block: {group: len(sides["p"]) for group, sides in found.items()} for block, found in groups.items()}
+
+
+# reading the netlist
+
+def test_reads_the_project_integrators():
+    found = counts(noisebench.unit_groups(cells_text()))
+    assert found["int_bp"] == {"c25_bp": 50, "c13_bp": 19, "cin_bp": 4, "cd_bp": 13, "selected": 8,
+                               "unselected": 7, "cf1_bp": 19}
+    assert found["int_lp"] == {"c25_lp": 50, "c13_lp": 19, "cf2_lp": 19, "selected": 8, "unselected": 7}
+
+
+def test_reads_a_flat_extracted_int_bp():
+    text = cells_text() + (CASES / "int_bp_flat.spice").read_text()
+    groups = noisebench.unit_groups(text)
+    assert counts(groups)["int_bp"] == {"c25_bp": 3, "c13_bp": 2, "cin_bp": 1, "cd_bp": 4, "selected": 2,
+                                        "unselected": 1, "cf1_bp": 2, "cmfb": 2, "dummy": 1}
+    assert sorted(groups["int_bp"]["cd_bp"]["n"]) == [("10", "10")] + [("2.62", "2.62")] * 3
+    schematic = counts(noisebench.unit_groups(text, from_netlist=False))["int_bp"]
+    assert schematic["c25_bp"] == 50
+
+
+def test_capacitances_from_measured_units():
+    groups = noisebench.unit_groups(cells_text())
+    values, units = noisebench.capacitances(groups, {("10", "10"): 200e-15, ("2.62", "2.62"): 15e-15})
+    assert values["c25_bp"] == pytest.approx(10e-12)
+    assert values["cd_bp"] == pytest.approx(3 * 200e-15 + 10 * 15e-15)
+    assert values["c25_lp"] == pytest.approx(50 * 200e-15)
+    assert values["cf2_lp"] == pytest.approx(19 * 200e-15)
+    assert units["cd_bp"] == 13
+
+
+def flat_variant(old, new):
+    text = (CASES / "int_bp_flat.spice").read_text()
+    assert old in text
+    return cells_text() + text.replace(old, new)
+
+
+@pytest.mark.parametrize("text", [
+    flat_variant("X3 c25xp c25yp", "X3 c25yp c25xp"),
+    flat_variant("X13 brp cinap", "X13 brp cinbp"),
+    flat_variant("X9 xp c13yp sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "X9 xp c13yp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=2"),
+    flat_variant("X8 c25xn c25yn sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n", ""),
+    flat_variant("X16 brp cdap sky130_fd_pr__cap_mim_m3_1 l=2.62 w=2.62", "X16 brp cdap sky130_fd_pr__cap_mim_m3_1 l=10 w=10"),
+    flat_variant("X13 brp cinap sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nX14 brn cinan sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n", ""),
+    flat_variant("xqbankp_pl3", "xqbankp_pl2").replace("xqbankn_pl3", "xqbankn_pl2"),
+    flat_variant("X31 xcmfb_rtp xcmfb_rbp sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "X31 xcmfb_rtp xcmfb_rbp sky130_fd_pr__cap_mim_m3_1 l=10"),
+    flat_variant("X30 cmfb bpn sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "X30 cmfb bpn sky130_fd_pr__cap_mim_m3_1 l=10u w=10u"),
+    flat_variant("X0 xota_foldn", "X0 xota_foldn xn xota_tail xota_tail mystery\nX99 xota_foldn"),
+    cells_text().replace(".subckt capbank4_q", ".subckt capbank4_x"),
+    cells_text().replace(".subckt tgate", ".subckt tgate_x"),
+    cells_text().replace("XC3_7 pl3 common", "XC3_7 common pl3"),
+    cells_text().replace("XM2 a enb b vdd", "XC9 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nXM2 a enb b vdd"),
+    cells_text() + ".subckt int_bp a b\n",
+], ids=["turned_round", "unknown_net", "multiplier", "sides_differ", "unit_size_differs", "group_empty",
+        "bank_bit3_empty", "no_width", "width_with_unit", "unknown_cell", "bank_cell_missing", "cell_missing", "bank_unit_turned",
+        "mim_in_other_cell", "no_ends"])
+def test_unreadable_netlist_fails(text):
+    with pytest.raises(ValueError):
+        noisebench.unit_groups(text)
+
+
+def test_continuation_and_comments():
+    lines = noisebench.logical_lines("* title\nX1 a b\n+ model w=1 $ inline\n\nC1 a 0 1f ; note\n")
+    assert lines == ["x1 a b model w=1", "c1 a 0 1f"]
+    instance = noisebench.parse_instance("x1 a b model w=1 ad='int((nf+1)/2) * w/nf'")
+    assert instance.nodes == ("a", "b") and instance.model == "model"
+    assert instance.params["ad"] == "'int((nf+1)/2) * w/nf'"
+
+
+# capacitance at the corner
+
+def test_capacitance_deck_one_source_a_unit():
+    body = noisebench.capacitance_body([("10", "10"), ("2.62", "2.62")])
+    assert "xmim1 mim1 0 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62" in body
+    assert "print mim_cap_0" in body and "print mim_cap_1" in body
+
+
+@pytest.mark.parametrize("value", [0.0, -2e-13, 2.06e-16, 2.06e-10])
+def test_implausible_capacitance_fails(value):
+    with pytest.raises(ValueError):
+        noisebench.check_capacitance("10", "10", value)
+
+
+def test_capacitance_output_parsed():
+    names = ("mim_cap_0", "mim_cap_1")
+    found = noisebench.parse_figures((CASES / "ngspice_mim_cap.log").read_text(), names)
+    assert found == {"mim_cap_0": 2.06045e-13, "mim_cap_1": 1.53458e-14}
+    with pytest.raises(ValueError):
+        noisebench.parse_figures((CASES / "ngspice_cap_ratio.log").read_text(), names)
+
+
+def test_plausible_capacitance_at_the_corners():
+    for value in (2.06e-13 * 0.89, 2.06e-13 * 1.11):
+        noisebench.check_capacitance("10", "10", value)
+    noisebench.check_capacitance("2.62", "2.62", 1.535e-14)
+
+
+# OTA deck
+
+def test_capacitors_override_the_deck():
+    body = noisebench.with_capacitors((CASES / "ota_noise_params.sp").read_text(), SCALED)
+    tail = body.splitlines()[-9:]
+    assert tail[0] == f".param c25_bp={SCALED['c25_bp']:.6e}"
+    assert tail[-1] == f".param cin_next={SCALED['cin_bp']:.6e}"
+
+
+def test_deck_without_parameters_fails():
+    with pytest.raises(ValueError):
+        noisebench.with_capacitors((CASES / "ota_noise_bench.sp").read_text(), SCALED)
 
 
 def test_parse_ngspice_output():
-    figures = noisebench.parse_figures((CASES / "ngspice_ota_noise.log").read_text(), noisebench.OTA_FIGURES)
+    figures = noisebench.parse_figures((CASES / "ngspice_ota_noise_x.log").read_text(), noisebench.OTA_FIGURES)
     assert figures == VN2
 
 
 @pytest.mark.parametrize("text", [
     (CASES / "ngspice_ota_noise_failed.log").read_text(),
-    "vn2_bp_e = 1e-9\nvn2_bp_o = 1e-9\nvn2_lp_e = 1e-9\n",
-    "vn2_bp_e = 1e-9\nvn2_bp_o = 1e-9\nvn2_lp_e = nan\nvn2_lp_o = 1e-9\n",
+    (CASES / "ngspice_ota_noise.log").read_text(),
+    "vn2_bp_e = 1e-9\nvn2_lp_e = 1e-9\nvn2x_bp_o = 1e-9\n",
+    "vn2_bp_e = 1e-9\nvn2_lp_e = nan\nvn2x_bp_o = 1e-9\nvn2x_lp_o = 1e-9\n",
+    "vn2_bp_e = 1e-9\nvn2_lp_e = failed\nvn2x_bp_o = 1e-9\nvn2x_lp_o = 1e-9\n",
 ])
 def test_parse_bad_output_raises(text):
     with pytest.raises(ValueError):
         noisebench.parse_figures(text, noisebench.OTA_FIGURES)
 
 
-def test_ktc_at_27c():
-    figures = noisebench.estimate(dict.fromkeys(VN2, 0.0), 1.0, 27.0)
+# the estimate against a Monte-Carlo run of the charge recursion
+
+def inband(sequence):
+    spectrum = np.abs(np.fft.rfft(sequence)) ** 2 / sequence.size
+    f = np.fft.rfftfreq(sequence.size, 1 / FS)
+    band = (f >= 450e3) & (f <= 550e3)
+    return 2 * np.sum(spectrum[band]) / sequence.size
+
+
+def monte_carlo(caps, vn2, term, temp_c=27.0, count=1 << 17):
+    """B read at the end of each p1 with one noise term switched on; each side draws its own charges."""
+    rng = np.random.default_rng(21)
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    c25_bp, c25_lp = caps["c25_bp"], caps["c25_lp"]
+    branches_bp = caps["cin_bp"] + caps["cd_bp"] + caps["cf1_bp"]
+    branches_lp = caps["cf2_lp"]
+
+    def charge(variance):
+        return math.sqrt(variance) * (rng.standard_normal(count) - rng.standard_normal(count))
+
+    def voltage(variance):
+        return math.sqrt(variance) * rng.standard_normal(count)
+
+    zero = np.zeros(count)
+    into_bp, into_lp, on_bp, on_lp = zero, zero, zero, zero
+    if term == "ktc":
+        into_bp = charge(2 * kt * branches_bp) / c25_bp
+        into_lp = charge(2 * kt * branches_lp) / c25_lp
+        on_bp = charge(kt * caps["c13_bp"]) / c25_bp
+        on_lp = charge(kt * caps["c13_lp"]) / c25_lp
+    elif term == "ota_e":
+        on_bp, on_lp = voltage(vn2["vn2_bp_e"]), voltage(vn2["vn2_lp_e"])
+    elif term == "ota_o":
+        into_bp = branches_bp / c25_bp * voltage(vn2["vn2x_bp_o"])
+        into_lp = branches_lp / c25_lp * voltage(vn2["vn2x_lp_o"])
+    elif term == "switch":
+        into_bp = charge(kt / (1 / c25_bp + 1 / caps["c13_bp"])) / c25_bp
+        into_lp = charge(kt / (1 / c25_lp + 1 / caps["c13_lp"])) / c25_lp
+
+    d, k1, k2 = caps["cd_bp"] / c25_bp, caps["cf1_bp"] / c25_bp, caps["cf2_lp"] / c25_lp
+    state_bp, state_lp, read_lp = 0.0, 0.0, 0.0
+    read_bp = np.zeros(count)
+    for n in range(1, count):
+        state_bp += -d * read_bp[n - 1] + k1 * read_lp + into_bp[n]
+        read_bp[n] = state_bp + on_bp[n]
+        state_lp += -k2 * read_bp[n] + into_lp[n]
+        read_lp = state_lp + on_lp[n]
+    return inband(read_bp[1000:])
+
+
+@pytest.mark.parametrize("term, figure", [("ktc", "ktc_uv"), ("ota_e", "ota_e_uv"), ("ota_o", "ota_o_uv"),
+                                          ("switch", "switch_uv")])
+def test_each_term_against_monte_carlo(term, figure):
+    figures = noisebench.estimate(SCALED, VN2, 27.0)
+    assert (figures[figure] * 1e-6) ** 2 == pytest.approx(monte_carlo(SCALED, VN2, term), rel=0.1)
+
+
+def test_total_against_monte_carlo():
+    expected = sum(monte_carlo(SCALED, VN2, term, count=1 << 16) for term in ("ktc", "ota_e", "ota_o", "switch"))
+    figures = noisebench.estimate(SCALED, VN2, 27.0)
+    assert (figures["total_uv"] * 1e-6) ** 2 == pytest.approx(expected, rel=0.1)
+    assert figures["dr_db"] == pytest.approx(20 * math.log10(1 / (2 * math.sqrt(2)) / math.sqrt(expected)), abs=0.25)
+
+
+def test_phase_o_noise_counts():
+    # the phase-o OTA noise alone gives tens of microvolts, not zero
+    quiet = dict.fromkeys(VN2, 0.0)
+    without = noisebench.estimate(SCALED, quiet, 27.0)
+    with_o = noisebench.estimate(SCALED, dict(quiet, vn2x_bp_o=VN2["vn2x_bp_o"], vn2x_lp_o=VN2["vn2x_lp_o"]), 27.0)
+    assert with_o["ota_o_uv"] > 50
+    assert with_o["total_uv"] ** 2 == pytest.approx(without["total_uv"] ** 2 + with_o["ota_o_uv"] ** 2)
+    assert with_o["ota_o_uv"] ** 2 == pytest.approx(with_o["ota_o_bp_uv"] ** 2 + with_o["ota_o_lp_uv"] ** 2)
+
+
+def test_first_cut_ktc_and_transfers():
+    # the first cut at 27 C: kT/C 84.3 uV; int_bp's phase-o error reaches B with gain 7.05 at 510 kHz
+    figures = noisebench.estimate(FIRST_CUT, dict.fromkeys(VN2, 0.0), 27.0)
     assert figures["ktc_uv"] == pytest.approx(84.26, abs=0.2)
-    assert figures["dr_db"] == pytest.approx(72.46, abs=0.05)
+    transfers = noisebench.error_transfers(FIRST_CUT)
+    assert transfers["o"](510e3 / FS) == pytest.approx(7.05, abs=0.01)
+    assert transfers["e"](510e3 / FS) == pytest.approx(7.24, abs=0.01)
 
 
-def test_ktc_follows_capacitance_and_temperature():
-    nominal = noisebench.estimate(dict.fromkeys(VN2, 0.0), 1.0, 27.0)["ktc_uv"]
-    assert noisebench.estimate(dict.fromkeys(VN2, 0.0), 0.89, 27.0)["ktc_uv"] == pytest.approx(nominal / math.sqrt(0.89))
-    hot = noisebench.estimate(dict.fromkeys(VN2, 0.0), 1.0, 85.0)["ktc_uv"]
-    assert hot == pytest.approx(nominal * math.sqrt(358.15 / 300.15))
+def test_coefficients_from_capacitors():
+    d, k1, k2 = noisebench.coefficients(SCALED)
+    assert d == pytest.approx((3 * UNIT + 10 * SMALL) / (50 * UNIT))
+    assert k1 == pytest.approx(0.38) and k2 == pytest.approx(0.38)
+    figures = noisebench.estimate(SCALED, VN2, 27.0)
+    assert (figures["d"], figures["k1"], figures["k2"]) == pytest.approx((d, k1, k2))
 
 
-@pytest.mark.parametrize("vn2, ratio", [(dict(VN2, vn2_lp_e=-1e-9), 1.0), (VN2, 0.0), (VN2, 1.5)])
-def test_estimate_bad_input_raises(vn2, ratio):
+def test_estimate_follows_temperature():
+    cold = noisebench.estimate(SCALED, dict.fromkeys(VN2, 0.0), 27.0)
+    hot = noisebench.estimate(SCALED, dict.fromkeys(VN2, 0.0), 85.0)
+    for figure in ("ktc_uv", "switch_uv"):
+        assert hot[figure] == pytest.approx(cold[figure] * math.sqrt(358.15 / 300.15))
+
+
+@pytest.mark.parametrize("caps, vn2", [
+    (SCALED, dict(VN2, vn2_lp_e=-1e-9)),
+    (SCALED, dict(VN2, vn2x_bp_o=float("nan"))),
+    (SCALED, {k: v for k, v in VN2.items() if k != "vn2x_lp_o"}),
+    (dict(SCALED, cf2_lp=0.0), VN2),
+    ({k: v for k, v in SCALED.items() if k != "c13_bp"}, VN2),
+])
+def test_estimate_bad_input_raises(caps, vn2):
     with pytest.raises(ValueError):
-        noisebench.estimate(vn2, ratio, 27.0)
+        noisebench.estimate(caps, vn2, 27.0)
 
 
-def test_ota_noise_enters_in_phase_e_only():
-    figures = noisebench.estimate(VN2, 1.0, 27.0)
-    at_bp, at_lp = noise.read_transfers()
-    ota = (noise.inband_variance(3.1e-9, at_bp, 8e6, 450e3, 550e3)
-           + noise.inband_variance(2.9e-9, at_lp, 8e6, 450e3, 550e3))
-    assert figures["ota_uv"] == pytest.approx(math.sqrt(ota) * 1e6)
-    assert figures["total_uv"] == pytest.approx(math.hypot(figures["ktc_uv"], figures["ota_uv"]))
-    louder = noisebench.estimate(dict(VN2, vn2_bp_o=1e-6, vn2_lp_o=1e-6), 1.0, 27.0)
-    assert louder["total_uv"] == figures["total_uv"]
-
+# the bench as signoff runs it
 
 def fake_ngspice(folder, status):
     # stands in for ngspice: prints a stored log chosen by the deck's name
@@ -62,8 +274,8 @@ def fake_ngspice(folder, status):
     script.write_text(
         f"#!{sys.executable}\n"
         "import sys\n"
-        f"logs = {{'ota_noise.sp': {str(CASES / 'ngspice_ota_noise.log')!r},"
-        f" 'cap_ratio.sp': {str(CASES / 'ngspice_cap_ratio.log')!r}}}\n"
+        f"logs = {{'ota_noise.sp': {str(CASES / 'ngspice_ota_noise_x.log')!r},"
+        f" 'mim_cap.sp': {str(CASES / 'ngspice_mim_cap.log')!r}}}\n"
         "print(open(logs[sys.argv[-1]]).read())\n"
         f"sys.exit({status})\n")
     script.chmod(0o755)
@@ -76,9 +288,9 @@ def bench_environment(tmp_path, monkeypatch, status):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_cells.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    monkeypatch.setattr(noisebench, "OTA_BENCH", CASES / "ota_noise_bench.sp")
+    monkeypatch.setattr(noisebench, "OTA_BENCH", CASES / "ota_noise_params.sp")
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -86,9 +298,15 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     noisebench.main()
     lines = capsys.readouterr().out.splitlines()
     printed = dict(line.split(" = ") for line in lines if " = " in line)
-    assert float(printed["cap_ratio"]) == pytest.approx(0.890215)
-    assert float(printed["dr_db"]) == pytest.approx(noisebench.estimate(VN2, 0.890215, 85.0)["dr_db"], abs=1e-4)
+    unit, small = 2.06045e-13, 1.53458e-14
+    assert float(printed["c25_bp_pf"]) == pytest.approx(50 * unit * 1e12, rel=1e-5)
+    assert float(printed["cd_bp_pf"]) == pytest.approx((3 * unit + 10 * small) * 1e12, rel=1e-5)
+    caps = {name: float(printed[f"{name}_pf"]) * PF for name in noisebench.CAPACITORS}
+    assert float(printed["dr_db"]) == pytest.approx(noisebench.estimate(caps, VN2, 85.0)["dr_db"], abs=1e-4)
     assert lines[-1].startswith("note: estimate") and "=" not in lines[-1]
+
+    deck = (tmp_path / "run" / "ota_noise.sp").read_text()
+    assert f".param c13_lp={19 * unit:.6e}" in deck
 
 
 def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):
@@ -97,7 +315,102 @@ def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):
         noisebench.main()
 
 
+def test_main_fails_without_the_banks(tmp_path, monkeypatch):
+    bench_environment(tmp_path, monkeypatch, 0)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text().replace(".subckt capbank4_f", ".subckt capbank4_x"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(ValueError):
+        noisebench.main()
+
+
 def test_main_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ValueError):
         noisebench.main()
+
+
+# the probe of the noise paths
+
+def test_probe_copy_of_int_bp():
+    cell = probebench.own_cell("int_bp")
+    text = probebench.probed_int_bp(cell, "p2d")
+    cells = noisebench.subcircuits(text)
+    assert list(cells) == ["int_bp_probe"] and cells["int_bp_probe"].ports == cell.ports
+    ota = [noisebench.parse_instance(line) for line in cells["int_bp_probe"].lines if line.startswith("xota")]
+    assert ota[0].nodes[:4] == ("probe_xn", "probe_xp", "bpp", "bpn")
+    sources = [line for line in cells["int_bp_probe"].lines if line.startswith("bprobe")]
+    assert len(sources) == 2 and all("v(p2d)" in line for line in sources)
+    # v(xp) - v(xn) follows the error once the OTA balances its inputs
+    assert sources[0].startswith("bprobe_xp probe_xp xp v = -") and sources[1].startswith("bprobe_xn probe_xn xn v = {")
+    assert "bench probe" in text
+    assert len(cells["int_bp_probe"].lines) == len(cell.lines) + 2
+
+
+def test_probe_needs_one_ota_on_the_summing_nodes():
+    cell = probebench.own_cell("int_bp")
+    swapped = [line.replace("xota xn xp", "xota xn brp") for line in cell.lines]
+    with pytest.raises(ValueError):
+        probebench.probed_int_bp(noisebench.Cell(cell.ports, swapped), "p1d")
+    without = [line for line in cell.lines if not line.startswith("xota")]
+    with pytest.raises(ValueError):
+        probebench.probed_int_bp(noisebench.Cell(cell.ports, without), "p1d")
+
+
+def test_probe_deck_body():
+    deck = (".subckt int_bp a b\nr1 a b 1k\n.ends int_bp\n.subckt int_lp a b\nr1 a b 1k\n.ends int_lp\n"
+            "xdut inp inn bpp bpn clk vdd 0 isebiq\n")
+    body = probebench.probe_body(deck, {"int_bp": None}, "e")
+    assert "xdut inp inn bpp bpn clk vdd 0 isebiq_probe\n" in body
+    assert ".subckt int_bp a b" not in body and ".subckt int_lp a b" in body
+    assert ".subckt isebiq_probe" in body and "v(p1d)" in body and "v(p2d)" not in body
+    assert body.startswith(".param probe_amp=0.01 probe_freq=510000\n")
+    with pytest.raises(ValueError):
+        probebench.probe_body(deck.replace("xdut", "xother"), {}, "o")
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ([0.9, 1.2], 1.2), ([1.2, 0.9], 1.2), ([0.7, 1.2], 0.7), ([1.2, 0.7], 0.7), ([1.0, 0.5], 0.5), ([2.0, 1.0], 2.0),
+])
+def test_worst_ratio(ratios, worst):
+    assert probebench.worst_ratio(ratios) == worst
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, 0.0], [1.0, -1.0], [float("nan"), 1.0]])
+def test_worst_ratio_bad_input(ratios):
+    with pytest.raises(ValueError):
+        probebench.worst_ratio(ratios)
+
+
+def write_probe_run(path, gain, frozen=False, stop=12.2e-6):
+    """A wrdata file of B in p1 from the biquad driven by a 510 kHz error from 1 us, junk in p2."""
+    period, step = 125e-9, 0.5e-9
+    d, k1, k2 = noise.D, noise.K1, noise.K2
+    transfer = (noise.read_transfers if frozen else noise.biquad_transfers)(d, k1, k2)[0](510e3 / FS)
+    count = int(stop / period) + 2
+    edges = (np.arange(count) + 0.5) * period + 3e-9
+    error = probebench.AMPLITUDE * gain / transfer * np.sin(2 * np.pi * 510e3 * edges) * (edges > 1e-6)
+    state, lp, b = 0.0, 0.0, np.zeros(count)
+    for n in range(1, count):
+        state += -d * b[n - 1] + k1 * lp + (0 if frozen else error[n])
+        b[n] = state + (error[n] if frozen else 0)
+        lp -= k2 * b[n]
+    time = np.arange(0, stop, step)
+    index, phase = np.divmod(time, period)
+    clock = np.interp(phase, [0, 0.5e-9, period / 2, period / 2 + 0.5e-9, period], [0, 1.8, 1.8, 0, 0])
+    value = np.where((phase >= 3e-9) & (phase < period / 2 + 3e-9), b[index.astype(int)], 0.3)
+    np.savetxt(path, np.column_stack([time, clock, time, 0.9 + value / 2, time, 0.9 - value / 2]))
+
+
+@pytest.mark.parametrize("frozen", [False, True])
+def test_measured_gain_known_answer(tmp_path, frozen):
+    path = tmp_path / "probe.txt"
+    write_probe_run(path, 7.0, frozen)
+    assert probebench.measured_gain(path) == pytest.approx(7.0, rel=0.01)
+
+
+def test_measured_gain_short_run_fails(tmp_path):
+    path = tmp_path / "probe.txt"
+    write_probe_run(path, 7.0, stop=10e-6)
+    with pytest.raises(ValueError):
+        probebench.measured_gain(path)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from isebiq.ringdown import fit
+from isebiq.noise import D, K1, K2, biquad_transfers, read_transfers
+from isebiq.ringdown import fit, forced_gain
 
 FS = 8e6
 
@@ -46,3 +47,45 @@ def test_growing_ring_raises():
 def test_bad_ring_raises(samples):
     with pytest.raises(ValueError):
         fit(samples, FS)
+
+
+def driven(frozen, gain=1.0, start=1e-6, stop=12e-6, t0=62.75e-9):
+    """B of the biquad with a 510 kHz error from start: into the state, or frozen on the output."""
+    t = np.arange(int(stop * FS)) / FS + t0
+    error = gain * np.sin(2 * np.pi * 510e3 * t) * (t > start)
+    state, lp, b = 0.0, 0.0, np.zeros(t.size)
+    for n in range(1, t.size):
+        state += -D * b[n - 1] + K1 * lp + (0 if frozen else error[n])
+        b[n] = state + (error[n] if frozen else 0)
+        lp -= K2 * b[n]
+    return t, b
+
+
+@pytest.mark.parametrize("frozen", [False, True])
+def test_forced_gain_through_the_ring(frozen):
+    # the fit starts while the ring from the error's start is still there
+    t, b = driven(frozen, gain=0.6)
+    chosen = t >= 4e-6
+    transfer = (read_transfers if frozen else biquad_transfers)(D, K1, K2)[0]
+    expected = 0.6 * transfer(510e3 / FS)
+    assert forced_gain(b[chosen][:32], t[chosen][:32], 510e3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_forced_gain_of_a_settled_sine():
+    t = 62.75e-9 + np.arange(32) / FS
+    assert forced_gain(0.3 + 2.5 * np.sin(2 * np.pi * 510e3 * t - 1.0), t, 510e3) == pytest.approx(2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t, b: (t[:6], b[:6]),
+    lambda t, b: (t, np.append(b[:-1], np.nan)),
+    lambda t, b: (t[:-1], b),
+    lambda t, b: (np.sort(np.append(t[:-1], t[5] + 1e-9)), b),
+    lambda t, b: (t, b + 0.5 * np.sign(np.sin(2 * np.pi * 1.3e6 * t))),
+    lambda t, b: (t, np.zeros_like(b)),
+])
+def test_forced_gain_bad_input_raises(change):
+    t, b = driven(False)
+    t, b = change(t[40:72], b[40:72])
+    with pytest.raises(ValueError):
+        forced_gain(b, t, 510e3)

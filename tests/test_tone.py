@@ -21,6 +21,13 @@ def test_known_third_harmonic(level):
     assert vpp == pytest.approx(1.0, rel=1e-9)
 
 
+def test_fundamental_and_third_bins_only():
+    # a second harmonic and a DC step must not read as HD3
+    t = np.arange(64) / FS
+    x = tone(-70.0) + 0.05 * np.sin(4 * np.pi * F * t) + 0.3
+    assert hd3(x)[0] == pytest.approx(-70.0, abs=0.01)
+
+
 def biquad_capture(ramp, settle=16e-6):
     # the biquad's own recursion, input ramped linearly, then 64 samples
     n = np.arange(int((settle + 8e-6) * FS))
@@ -31,25 +38,58 @@ def biquad_capture(ramp, settle=16e-6):
         bp[i] = (1 - D) * bp[i - 1] + K1 * lp + G * vin[i - 1]
         lp -= K2 * bp[i]
     start = int(settle * FS)
-    return hd3(bp[start:start + 64])
+    return bp[start:start + 64]
 
 
 def test_linear_response_capture():
-    dbc, vpp = biquad_capture(4e-6)
-    assert dbc < -66
+    dbc, vpp = hd3(biquad_capture(4e-6))
+    assert dbc < -100
     assert vpp == pytest.approx(1.0, rel=0.01)
 
 
-# Driven at its own pole frequency, the resonator's envelope settles as a first
-# order lag (tau 3.2 us), so a linear ramp delays settling rather than helping.
-# The remnant reads -73 dBc here, and falls below -80 dBc only after 24 us.
-@pytest.mark.xfail(strict=True, reason="4 us ramp and 16 us settle leave a -73 dBc remnant")
+# Driven at its own pole frequency, the resonator's envelope settles as a first order lag (tau 3.2 us), so
+# 16 us after a 4 us ramp the natural response is still there. A plain DFT reads it as -73 dBc in bin 12.
+# The Hann window keeps it near the fundamental, and it reads -105 dBc, so this once-expected failure passes.
 def test_ramped_start_below_80_dbc():
-    dbc, _ = biquad_capture(4e-6)
+    dbc, _ = hd3(biquad_capture(4e-6))
     assert dbc < -80
 
 
-@pytest.mark.parametrize("samples", [tone(-60, count=63), np.full(64, 0.9), np.append(tone(-60, count=63), np.nan)])
+def settled_hd3(distortion):
+    # reference: the same distortion on the fully settled tone, plain DFT
+    x = distortion(biquad_capture(4e-6, settle=200e-6))
+    amplitude = np.abs(np.fft.rfft(x - x.mean()))
+    return 20 * np.log10(amplitude[12] / amplitude[4])
+
+
+@pytest.mark.parametrize("distortion", [
+    lambda x: x + 0.003 * x**3,
+    lambda x: x + 0.05 * x**2 + 0.003 * x**3,
+    lambda x: x + 0.002 * x * np.abs(x),
+], ids=["cubic", "cubic_and_square", "odd_square"])
+def test_distortion_under_remnant(distortion):
+    expected = settled_hd3(distortion)
+    assert -80 < expected < -70
+    dbc, _ = hd3(distortion(biquad_capture(4e-6)))
+    assert dbc == pytest.approx(expected, abs=0.5)
+
+
+def test_cubic_known_value():
+    # x + c x^3 on a sine of amplitude A: third harmonic c A^3 / 4 against A + 3 c A^3 / 4
+    amplitude, c = 0.5, 0.0012
+    t = np.arange(64) / FS
+    x = amplitude * np.sin(2 * np.pi * F * t + 0.4)
+    expected = 20 * np.log10(c * amplitude**3 / 4 / (amplitude + 3 * c * amplitude**3 / 4))
+    assert hd3(x + c * x**3)[0] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("samples", [
+    tone(-60, count=63),
+    np.full(64, 0.9),
+    np.append(tone(-60, count=63), np.nan),
+    tone(-60).reshape(8, 8),
+    [],
+])
 def test_bad_capture_raises(samples):
     with pytest.raises(ValueError):
         hd3(samples)
