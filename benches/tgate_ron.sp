@@ -18,7 +18,7 @@ set num_threads=1
 dc va 0.305 1.305 0.05
 let r = 0.01/abs(i(vd))
 let rmax = vecmax(r)
-let ron_c25_ns = rmax*8e-12*1e9
+let ron_c25_ns = rmax*10.4e-12*1e9
 let mid = v(vdd)[0]/2 + 0.005
 set rmax_text = "$&rmax"
 set c25_text = "$&ron_c25_ns"
