@@ -43,7 +43,8 @@ def ringdown_figures(path):
     edges, values = bp_samples(path)
     _, ring = window(edges, values, RING_START, RING_SAMPLES)
     f0, q = ringdown.fit(ring, FS)
-    return {"f0_khz": f0 / 1e3, "q": q, "ring_vpk": float(np.max(np.abs(ring)))}
+    return {"f0_khz": f0 / 1e3, "q": q, "ring_vpk": float(np.max(np.abs(ring))),
+            "offset_mv": ringdown.rest_level(ring) * 1e3}
 
 
 def tone_figures(path):

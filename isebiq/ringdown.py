@@ -43,6 +43,21 @@ def fit(samples, fs, constant=True):
     return abs(s) / (2 * np.pi), abs(s) / (-2 * s.real)
 
 
+def rest_level(samples):
+    """The level a ring-down decays to, from the same fit: c / (1 - a1 + a2)."""
+    b = np.asarray(samples, dtype=float)
+    if b.ndim != 1 or b.size < MIN_SAMPLES:
+        raise ValueError(f"ring-down needs at least {MIN_SAMPLES} samples, got {b.size}")
+    if not np.all(np.isfinite(b)):
+        raise ValueError("non-finite sample in ring-down")
+    matrix = np.column_stack([b[1:-1], -b[:-2], np.ones(b.size - 2)])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, b[2:], rcond=None)
+    if rank < 3:
+        raise ValueError("ring-down fit is singular (no ringing in the samples)")
+    a1, a2, c = solution
+    return c / (1 - a1 + a2)
+
+
 def forced_gain(samples, times, frequency):
     """|B / s| at the frequency of s(t) = sin(2 pi f t), from samples B(n) taken at times t(n).
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from isebiq.noise import D, K1, K2, biquad_transfers, read_transfers
+from isebiq import ringdown
 from isebiq.ringdown import fit, forced_gain
 
 FS = 8e6
@@ -89,3 +90,16 @@ def test_forced_gain_bad_input_raises(change):
     t, b = change(t[40:72], b[40:72])
     with pytest.raises(ValueError):
         forced_gain(b, t, 510e3)
+
+
+@pytest.mark.parametrize("offset", [0.012, -0.007])
+def test_rest_level_is_the_offset(offset):
+    n = np.arange(80)
+    pole = np.exp(complex(-2 * np.pi * 500e3 / 10, 2 * np.pi * 500e3) / 8e6)
+    ring = 0.5 * np.real(pole**n) + offset
+    assert ringdown.rest_level(ring) == pytest.approx(offset, abs=1e-6)
+
+
+def test_rest_level_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        ringdown.rest_level([0.1, 0.2, 0.1])
