@@ -5,12 +5,13 @@ Each entry is a failure met while building Isebiq: what failed, why, and what wa
 ## Ramped tone start leaves a -73 dBc remnant
 
 The tone bench ramps its input in over 4 us and captures after 16 us. Run through the biquad's own
-recursion, this leaves the decaying natural response at -73 dBc in bin 12, not below -80 dBc as planned.
-Driven at its own pole frequency, the resonator's envelope settles as a first-order lag (tau 3.2 us), so
-the ramp delays settling rather than removing the start transient. A step start gives -78 dBc, and about
-24 us of settling would reach -93 dBc. The bench keeps the 16 us settle of the specification, so the
-remnant is a floor of about -73 dBc under the measured HD3, still below both the -60 dBc row and the
--66 dBc stretch row. `tests/test_tone.py::test_ramped_start_below_80_dbc` stays in as an expected failure.
+recursion, this leaves the decaying natural response at -73 dBc in bin 12 of a rectangular DFT, not below
+-80 dBc as planned, because the resonator's envelope settles as a first-order lag (tau 3.2 us) whatever the
+ramp. On transistors the same leakage read -67 to -69 dBc at every amplitude, so hd3 was judged on the
+bench's floor. The capture is now Hann-windowed, with the fundamental from bins 3 to 5 and HD3 from bins 11
+to 13. The remnant then reads -105 dBc, and `tests/test_tone.py::test_ramped_start_below_80_dbc`, kept as
+a listed miss until then, passes. At tt the same capture reads -91.0 dBc windowed against -69.1 dBc plain
+(tone bench, schematic).
 
 ## Noise estimate read 62 dB with frozen noise taken as integrated
 
@@ -76,3 +77,41 @@ from 0.41 ns at ff_hot to 0.80 ns at ss_cold, since pfet_01v8 has little overdri
 Two long-L nfet stages now set the lag, and the p driver was resized to even the rise and fall lags.
 Hot slow nfets then reached 1.07 ns at ss_hot, so their L was cut to 1.95 and 1.55 um. The lag is now
 0.51 to 0.99 ns over the corners (clkgen bench), inside the 0.5 to 1 ns window with thin margins.
+
+## Clock lag spread past its window at ff_cold
+
+At ff (1.98 V, -40 C) the delayed phases lagged by 0.39 ns against the 0.5 ns floor, and at ss_hot by
+0.99 ns against the 1 ns ceiling: two long-L nfet stages spread 2.5:1 over the five corners. A
+res_high_po and MIM RC alone spreads 1.8:1, because res and cap move together (0.55 ns at ff_cold to
+0.99 ns at ss_hot for 3.6 kOhm and one 10 um unit), and the gates behind it added another 0.26 to 0.79 ns,
+so the first RC version read 0.63 to 1.44 ns. Three changes closed it. The MIM went to a pair of MOS gate
+capacitors, whose thicker oxide at ss offsets the resistor's high corner. The small stage that drove the
+two final drivers went from 2/5 um to 6/15 um. The pfet of the inverter after the RC went to 1.7 um, which
+sets its threshold so that the rise and fall lags match. The lag now reads 0.55 to 0.97 ns and the
+non-overlap 1.71 to 3.64 ns (clkgen bench, five corners, schematic). The margins are thin at both ends.
+
+## Unselected trim units floated
+
+An unselected bank unit's switched plate was left open. It followed the output through its MIM, went
+below ground at start-up and leaked through its switch's junction into int_lp's summing node, so the gain
+crept with a 10 us time constant. Every unit's plate now has a second nfet_01v8_lvt switch to vcmi, driven
+by the code's complement made inside the cell, and the MIM's bottom plate sits on the driven side. With
+both codes at 0 and at 15 the ring-down reads 538.3 kHz, Q 6.54 and 464.0 kHz, Q 4.11 at tt, and 537.7
+kHz, Q 6.55 and 463.3 kHz, Q 4.17 at ff_hot (ring-down deck with the codes changed, schematic), within
+0.2 % of each other in f0.
+
+## Capacitors too large to draw
+
+C25 was one 63 um MIM, and the kit's generator stops at 30 um. Every ratio-critical capacitor is now a
+count of one 10 x 10 um unit (about 208 fF): C25 50 units, C13 and Cf 19, Cin 4, and Cd 3 units plus two
+2.62 um units, with the Q bank's 2.62 um units beside it. Rounding the counts moved k from 0.3826 to 0.380
+and f0 at codes 8/8 from 498.0 to 494.4 kHz at tt, which trim takes up. The references' decoupling is
+eight 25 um plates a node.
+
+## Leaf estimates moved out of the leaves
+
+The wire-load and bottom-plate capacitors were ideal elements inside the leaf schematics, which LVS of a
+drawn int_bp refuses. They now sit beside each instance in the hand-written levels. Estimates on nets
+inside a leaf (the OTA's tail and fold nodes, the CMFB's refresh plates, the clock generator's inner
+stages) had no place left and were dropped; each is a few fF against device junctions of tens of fF.
+
