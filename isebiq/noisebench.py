@@ -348,6 +348,37 @@ def read_capacitors(folder, header, netlist, from_netlist=True):
 
 # OTA noise with the capacitors read
 
+UNIT_BODY = """\
+vunit top 0 dc 0 ac 1
+xunit top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.control
+ac lin 1 1meg 1meg
+let mim_unit = abs(imag(i(vunit))) / (2 * pi * 1e6)
+print mim_unit
+.endc
+"""
+
+
+def read_unit(folder, header, netlist):
+    """The 10 um unit's capacitance at the corner (farads)."""
+    output = spicerun.run(folder, "mim_unit", header, netlist, UNIT_BODY)
+    return parse_figures(output, ("mim_unit",))["mim_unit"]
+
+
+def corner_ratio(body, unit_farad):
+    """The corner's MIM factor against the deck's own tt sizing (cap_per_um of a 10 um strip).
+
+    The deck sizes its MIMs from the params and the model applies the corner, so the params must be
+    given at tt: the values read at the corner are divided by this factor.
+    """
+    match = re.search(r"\bcap_per_um\s*=\s*([0-9.]+)f\b", body)
+    if not match:
+        raise ValueError("the OTA noise deck has no .param cap_per_um=...f")
+    ratio = unit_farad / (float(match.group(1)) * 1e-15 * 10.15)
+    if not 0.8 < ratio < 1.25:
+        raise ValueError(f"MIM corner factor {ratio:.3f} is outside 0.8 .. 1.25")
+    return ratio
+
 def with_capacitors(body, caps):
     """The OTA deck with its capacitor parameters set to the values read; each must be a .param there."""
     lines = logical_lines(body)
@@ -450,7 +481,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     caps, counts = read_capacitors(folder, header, netlist)
-    body = with_capacitors(spicerun.bench_body(OTA_BENCH), caps)
+    body = spicerun.bench_body(OTA_BENCH)
+    ratio = corner_ratio(body, read_unit(folder, header, netlist))
+    body = with_capacitors(body, {name: value / ratio for name, value in caps.items()})
     vn2 = parse_figures(spicerun.run(folder, "ota_noise", header, netlist, body), OTA_FIGURES)
 
     for name, value in estimate(caps, vn2, temp_c).items():

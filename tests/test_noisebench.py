@@ -275,7 +275,8 @@ def fake_ngspice(folder, status):
         f"#!{sys.executable}\n"
         "import sys\n"
         f"logs = {{'ota_noise.sp': {str(CASES / 'ngspice_ota_noise_x.log')!r},"
-        f" 'mim_cap.sp': {str(CASES / 'ngspice_mim_cap.log')!r}}}\n"
+        f" 'mim_cap.sp': {str(CASES / 'ngspice_mim_cap.log')!r},"
+        f" 'mim_unit.sp': {str(CASES / 'ngspice_mim_unit.log')!r}}}\n"
         "print(open(logs[sys.argv[-1]]).read())\n"
         f"sys.exit({status})\n")
     script.chmod(0o755)
@@ -306,7 +307,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert lines[-1].startswith("note: estimate") and "=" not in lines[-1]
 
     deck = (tmp_path / "run" / "ota_noise.sp").read_text()
-    assert f".param c13_lp={19 * unit:.6e}" in deck
+    # the deck's MIMs take the corner themselves, so it gets tt values: the unit log reads 0.8736 of tt
+    ratio = 1.8e-13 / (20.3e-15 * 10.15)
+    assert f".param c13_lp={19 * unit / ratio:.6e}" in deck
 
 
 def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):
@@ -414,3 +417,16 @@ def test_measured_gain_short_run_fails(tmp_path):
     write_probe_run(path, 7.0, stop=10e-6)
     with pytest.raises(ValueError):
         probebench.measured_gain(path)
+
+
+def test_corner_ratio_takes_the_deck_tt_sizing():
+    body = ".param cap_per_um=20.3f\n"
+    assert noisebench.corner_ratio(body, 0.873 * 20.3e-15 * 10.15) == pytest.approx(0.873)
+    assert noisebench.corner_ratio(body, 1.136 * 20.3e-15 * 10.15) == pytest.approx(1.136)
+
+
+def test_corner_ratio_refuses_a_deck_without_its_sizing():
+    with pytest.raises(ValueError):
+        noisebench.corner_ratio(".param c25_bp=10.38p\n", 206e-15)
+    with pytest.raises(ValueError):
+        noisebench.corner_ratio(".param cap_per_um=20.3f\n", 2 * 206e-15)
