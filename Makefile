@@ -5,13 +5,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= sky130A
 export PDK
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim trim check test signoff clean
+.PHONY: all netlist venv sim trim check test signoff clean layout layout-png crossings
 
 all: netlist
 
@@ -23,8 +24,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
+# Python for the tests and plots, beside the system's NumPy
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest matplotlib
+
 # whole biquad at typical: ring-down, f0 and Q, a plot
-sim: netlist
+sim: netlist venv
 	set -o pipefail; signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
 	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
 	@grep '^ringdown tt:' build/sim.log
@@ -33,13 +41,53 @@ sim: netlist
 trim: netlist
 	signoff sim signoff/isebiq.toml trim --corner tt --out build/signoff/trim
 
-test:
+# drawn int_bp: batch Magic writes its GDS and cells into build/layout; GDS and .mag are never committed
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/int_bp.gds build/int_bp_lvs.spice
+
+build/layout/int_bp.gds: layout/int_bp.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int_bp.tcl > int_bp.log 2>&1 < /dev/null
+	@if grep -q '^Error' $(@D)/int_bp.log || [ ! -s $@ ]; then tail -5 $(@D)/int_bp.log; rm -f $@; exit 1; fi
+
+# the drawn core's schematic for LVS: no estimated wire loads or bottom-plate capacitors
+build/int_bp_lvs.spice: spice/int_bp.spice
+	@mkdir -p $(@D)
+	grep -v '^[cC]' $< > $@
+
+layout-png: build/layout/int_bp.gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/png.py $< build/layout/int_bp.png
+	cp build/layout/int_bp.png doc/int_bp_layout.png
+
+# Each block's shortest bench at the crossings that the five corners leave out (not in CI). The table in
+# doc/crossings.md is written here from signoff's own tables, failures included: make -j4 crossings
+CROSS_CORNERS := ff_lowv_hot ss_highv_cold ss_rc_low ff_rc_high
+CROSS_BENCHES := clkgen tgate_ron ota_ac startup ringdown
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).log))
+
+crossings: $(CROSS_RUNS)
+	{ echo "# Crossings"; echo; \
+	  echo "Written by \`make crossings\` from the tables of \`signoff sim benches/crossings.toml BENCH --corner C\`"; \
+	  echo "(schematic, run on $$(date -u +%Y-%m-%d)). Every row is listed, failures too."; echo; \
+	  echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
+	  for run in $(CROSS_RUNS); do tail -n +3 $${run%.log}/spec/table.md || exit 1; done; } > doc/crossings.md
+
+# A missed row still writes its table; a run that writes none fails the target above.
+build/crossings/%.log: netlist
+	@mkdir -p $(@D)
+	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, one after the other so that each has the cores
 signoff: netlist
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/isebiq.toml
+	signoff run signoff/int_bp.toml
 
 check: test signoff
 

@@ -63,8 +63,8 @@ First review
      - The tone ramps in over its first 4 us. Its test shows that the ramp leaves about -73 dBc, not
        below -80 dBc, because the envelope still settles with the 3.2 us time constant. That is below
        both HD3 rows, so the 16 us settle is kept.
-     - ``tests/test_tone.py`` on a linear response with the bench's envelope (the -80 dBc case is a
-       listed expected failure)
+     - ``tests/test_tone.py`` on a linear response with the bench's envelope; with the Hann window of
+       N2 the remnant reads -105 dBc and the -80 dBc case, a listed miss until then, passes
    * - R9
      - 0.7 mA gives 25 V/us a side, not the 40 V/us first asked for.
      - minor
@@ -111,3 +111,105 @@ Second review
      - The ota_ac bench runs both integrators in both phases with their own capacitors and loads and
        reports the lowest margin.
      - ota_ac bench (``pm_deg``, ``cm_pm_deg``), rows pm and cm_pm
+
+Review of the first landing
+---------------------------
+
+The first cut on transistors was read and measured as a whole (netlists, schematics, benches, measurement
+code, internal waveforms, a probe of each noise path, a fifth corner), and the revised plan was read once
+more for faults between its parts (P1 to P4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - N1
+     - The noise bench gave the OTAs' phase-o noise a transfer of zero. An error gated into int_bp's
+       summing nodes in phase o reached B with a gain of 7.0 at 510 kHz, so dr read 67.5 dB where it
+       was 65.35 dB at ff_hot.
+     - serious
+     - Four terms, each through its own transfer: branch kT/C, phase-e OTA noise frozen at the output,
+       phase-o OTA noise at X integrated like a branch charge, and C25's X-switch freeze. The bench reads
+       every capacitor from the netlist. Quieter fold sinks (res_high_po degeneration), output MIMs that
+       narrow the OTA's noise bandwidth and a 1.30 capacitor scale close the row.
+     - row dr at every corner; probe bench and row noise_probe (gain over prediction, both phases, tt);
+       ``tests/test_noisebench.py`` (Monte-Carlo recursion, fails with phase o at zero)
+   * - N2
+     - The tone's rectangular DFT took the start transient's leakage, -67 to -69 dBc in bin 12 at any
+       amplitude, so hd3 was judged on the bench's floor.
+     - serious
+     - Hann window on the 64 coherent samples, fundamental from bins 3 to 5, HD3 from bins 11 to 13.
+     - rows hd3 and hd3_stretch; ``tests/test_tone.py`` (remnant plus a known cubic, a quadratic term,
+       each within 0.5 dB)
+   * - N3
+     - Unselected trim units floated, went below ground and leaked into int_lp's summing node, so the
+       gain crept with a 10 us time constant.
+     - serious
+     - Every unit's plate goes to vcmi through a second switch when its bit is clear; bottom plates on
+       the driven side.
+     - ring-downs at codes 0/0 and 15/15 at tt and ff_hot (``doc/design_notes.md``); rows f0_trim and
+       q_trim_mc
+   * - N4
+     - OTA headroom was read only at the operating point; in the clocked run the top sources and sinks
+       sat 17 to 55 mV above vdsat at ss_cold.
+     - serious
+     - A clocked bench reads, at every phase end of a 1 Vpp tone, the settling of both outputs and the
+       least Vds - Vdsat of every current source.
+     - ota_settle bench, rows ota_settle, ota_headroom and ota_settle_swing at every corner
+   * - N5
+     - C25, C13, Cf and the references' decoupling were single MIMs of 39 to 71 um, which the kit's
+       generator cannot draw, and a layout of units would not match the schematic's ratios.
+     - serious
+     - One 10 x 10 um unit for every ratio-critical capacitor, repeated in the schematics; decoupling
+       of 25 um plates.
+     - ``isebiq/noisebench.py`` counts the units; LVS of int_bp (pending with its layout)
+   * - N6
+     - At ff_cold the clock lag was 0.39 ns and the non-overlap 1.52 ns.
+     - minor
+     - ff_cold is locked; the lag comes from a res_high_po and MOS-capacitor RC.
+     - rows clk_lag_min, clk_lag_max and clk_nonoverlap at five corners; ``make crossings``
+   * - N7
+     - The tone started at 1 us and the burst at 2.09 us, before the outputs' common mode had settled.
+     - minor
+     - Stimuli start after 8 us.
+     - ``benches/ringdown.sp``, ``benches/tone.sp``, ``tests/test_benchpost.py``
+   * - N8
+     - Scripts typed out the schematics and OTA decks, several devices carried no reason, and p1b, p2b
+       and the bias lines had no wire-load estimate.
+     - minor
+     - The .sch files and decks are the sources; reasons beside every device; the missing estimates sit
+       in ``spice/isebiq.spice``.
+     - reading
+   * - N9
+     - 0.4 ns after p1 falls, the p1d tgates' charge moves bp by 54 to 166 mV differential.
+     - minor
+     - Harmless inside the macro; the output's valid window against clk goes into the datasheet.
+     - datasheet (not written yet)
+   * - P1
+     - Noise and power did not close together: scaling the capacitors 1.5 times with the first cut's
+       sink rule cost about 6.1 mW.
+     - serious
+     - A worksheet set the tail from settling at ss_hot, the sinks' noise at the headroom they have, and
+       the scale; the fold sinks' noise was halved by degeneration at no current.
+     - ``doc/ota_worksheet.md``; rows dr and power
+   * - P2
+     - Ideal wire-load estimates inside the leaves would fail LVS of the drawn int_bp.
+     - serious
+     - Leaves hold only kit devices; estimates sit beside each instance in the hand-written levels.
+     - LVS of int_bp (pending with its layout)
+   * - P3
+     - As N6, found by hand before the run.
+     - serious
+     - As N6.
+     - as N6
+   * - P4
+     - A two-amplitude subtraction would read a quadratic term 3.5 dB low and cancel an
+       amplitude-independent one.
+     - serious
+     - The Hann window of N2 instead.
+     - as N2

@@ -36,7 +36,8 @@ BLOCKS = {
                   ("br{s}", "cda{s}", "cd_bp"),
                   ("br{s}", "cf1a{s}", "cf1_bp"),
                   ("cmfb", "bp{s}", "cmfb"),
-                  ("xcmfb_rt{s}", "xcmfb_rb{s}", "cmfb")),
+                  ("xcmfb_rt{s}", "xcmfb_rb{s}", "cmfb"),
+                  ("bp{s}", "vss", "load")),
         "bank": ("capbank4_q", "cda{s}", "br{s}", "cd_bp"),
     },
     "int_lp": {
@@ -44,11 +45,13 @@ BLOCKS = {
                   ("x{s}", "c13y{s}", "c13_lp"),
                   ("br{s}", "cf2a{s}", "cf2_lp"),
                   ("cmfb", "lp{s}", "cmfb"),
-                  ("xcmfb_rt{s}", "xcmfb_rb{s}", "cmfb")),
+                  ("xcmfb_rt{s}", "xcmfb_rb{s}", "cmfb"),
+                  ("lp{s}", "vss", "load")),
         "bank": ("capbank4_f", "c25y{s}", "c25x{s}", "c25_lp"),
     },
 }
-LOAD_CELLS = ("cmfb_sc",)
+# cells whose MIMs load an output and carry no branch charge; the OTA's own output MIMs are in its noise deck
+LOAD_CELLS = ("cmfb_sc", "ota_fc")
 BANK_PLATE = re.compile(r"^(?:\w+_)?pl(\d+)$")
 
 NOTE = ("note: estimate from kT/C and .noise, since ngspice has no periodic noise analysis. Capacitors are "
@@ -260,7 +263,7 @@ def classify(block, cell, cells):
         elif instance.model not in LOAD_CELLS and holds_mim(instance.model, cells):
             raise ValueError(f"{block}: cell {instance.model} of {instance.name} holds MIMs that are not read")
 
-    for group in [group for *_, group in rules["pairs"] if group != "cmfb"] + ["selected"]:
+    for group in [group for *_, group in rules["pairs"] if group not in ("cmfb", "load")] + ["selected"]:
         if group not in groups or not groups[group]["p"]:
             what = f"bit {SELECTED_BIT} of {bank_cell}" if group == "selected" else group
             raise ValueError(f"{block}: no MIM found for {what}")
@@ -322,7 +325,7 @@ def capacitances(groups, measured):
     values, counts = {}, {}
     for block in groups.values():
         for group, sides in block.items():
-            if group in ("dummy", "cmfb", "selected", "unselected"):
+            if group in ("dummy", "cmfb", "load", "selected", "unselected"):
                 continue
             values[group] = sum(measured[unit] for unit in sides["p"])
             counts[group] = len(sides["p"])

@@ -1,55 +1,31 @@
-"""A small PNG of the ring-down: B between clock edges in grey, B at each clk falling edge in red."""
+"""Ring-down plot: B between clock edges in grey, B at each clk falling edge in red."""
 
 import sys
-import zlib
-from pathlib import Path
 
-import numpy as np
+import matplotlib
 
-from isebiq import benchpost, sampling
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
-WIDTH, HEIGHT, MARGIN = 720, 260, 12
-
-
-def png(path, pixels):
-    height, width, _ = pixels.shape
-    rows = b"".join(b"\x00" + pixels[row].astype(np.uint8).tobytes() for row in range(height))
-
-    def chunk(kind, data):
-        block = kind + data
-        return len(data).to_bytes(4, "big") + block + zlib.crc32(block).to_bytes(4, "big")
-
-    head = width.to_bytes(4, "big") + height.to_bytes(4, "big") + bytes([8, 2, 0, 0, 0])
-    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", head) + chunk(b"IDAT", zlib.compress(rows, 9))
-                           + chunk(b"IEND", b""))
+from isebiq import benchpost, sampling  # noqa: E402
 
 
-def draw(path, out):
+def draw(path, out, title="Ring-down at tt, codes 8/8 (schematic)"):
     data = sampling.read_columns(path, ["time", "clk", "bpp", "bpn"])
-    time, diff = data["time"], data["bpp"] - data["bpn"]
+    time_us, diff = data["time"] * 1e6, data["bpp"] - data["bpn"]
     edges, samples = benchpost.bp_samples(path)
-    span = max(np.max(np.abs(diff)), 1e-3) * 1.05
 
-    def to_x(t):
-        return np.clip(MARGIN + (t - time[0]) / (time[-1] - time[0]) * (WIDTH - 2 * MARGIN), 0, WIDTH - 1).astype(int)
-
-    def to_y(v):
-        return np.clip(HEIGHT / 2 - v / span * (HEIGHT / 2 - MARGIN), 0, HEIGHT - 1).astype(int)
-
-    pixels = np.full((HEIGHT, WIDTH, 3), 255)
-    pixels[HEIGHT // 2, MARGIN:WIDTH - MARGIN] = (200, 200, 200)
-
-    # continuous trace, one vertical run per column
-    columns = to_x(time)
-    rows = to_y(diff)
-    for column in np.unique(columns):
-        chosen = rows[columns == column]
-        pixels[chosen.min():chosen.max() + 1, column] = (150, 150, 150)
-
-    # samples at the clk falling edges
-    for x, y in zip(to_x(edges), to_y(samples)):
-        pixels[max(y - 1, 0):y + 2, max(x - 1, 0):x + 2] = (200, 0, 0)
-    png(out, pixels)
+    figure, axes = plt.subplots(figsize=(7.2, 2.8), dpi=100)
+    axes.plot(time_us, diff, color="0.65", linewidth=0.4, label="bpp - bpn")
+    axes.plot(edges * 1e6, samples, ".", color="#c00000", markersize=3, label="at clk falling edges")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("B, differential (V)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8, frameon=False)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
