@@ -29,53 +29,67 @@ still gives an exact Q.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/isebiq.toml` (the run `make check` makes in CI),
-simulated on the schematics with estimated wire loads at tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C) and ff_hot (1.98 V, 85 C). Nothing is extracted yet, and the model is not built yet. The range is
-the least and greatest value over the corners.
+Every figure below comes from one `signoff run signoff/isebiq.toml` (the run that `make check` makes in
+CI), simulated on the schematics with estimated wire loads at the five corners of the specification: tt,
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C). Nothing
+in this table is extracted, and the model is not built yet. The range is the least and greatest value over
+the corners.
 
 | row | figure | limit | result | source |
 |---|---|---|---|---|
-| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 497.99 kHz | schematic |
-| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 497.02 to 497.99 kHz | schematic |
-| f0_trim | f0 after trim | 492.5 to 507.5 kHz | 497.68 to 502.24 kHz | schematic |
-| q_trim | Q after trim | 4.8 to 5.2 | 4.981 to 5.022 | schematic |
-| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.980 to 4.983 | schematic |
-| hd3 | HD3 at 500 kHz | at most -60 dBc | -67.4 to -66.8 dBc | schematic |
-| hd3_swing | output swing for hd3 | at least 1 Vpp | 1.171 to 1.193 Vpp | schematic |
-| hd3_stretch | HD3, stretch | at most -66 dBc | -66.8 dBc worst (met) | schematic |
-| dr | dynamic range over 450 to 550 kHz | at least 66 dB | 67.5 to 70.5 dB | estimate from kT/C and .noise on the schematic |
-| pm | OTA phase margin, lowest of both integrators in both phases | at least 60 deg | 86.6 to 87.3 deg | schematic |
-| cm_pm | CM loop phase margin, same four loops | at least 45 deg | 64.0 to 71.7 deg | schematic |
-| power | supply power, clock running, 1.8 V, 27 C | at most 5.5 mW | 3.29 mW | schematic |
-| startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 0.25 us | schematic |
+| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 494.05 kHz | schematic |
+| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 492.82 to 494.54 kHz | schematic |
+| f0_trim | f0 after trim | 492.5 to 507.5 kHz | 498.07 to 499.63 kHz | schematic |
+| q_trim | Q after trim | 4.8 to 5.2 | 4.962 to 5.018 | schematic |
+| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.961 to 4.964 | schematic |
+| hd3 | HD3 at 500 kHz, Hann-windowed capture | at most -60 dBc | -100.8 to -89.0 dBc | schematic |
+| hd3_swing | output swing for hd3 | at least 1 Vpp | 1.283 to 1.303 Vpp | schematic |
+| hd3_stretch | HD3, stretch | at most -66 dBc | -89.0 dBc worst (met) | schematic |
+| dr | dynamic range over 450 to 550 kHz | at least 66 dB | 67.59 (ff_hot) to 70.15 dB | estimate from kT/C and .noise on the schematic |
+| pm | OTA phase margin, lowest of both integrators in both phases | at least 60 deg | 82.9 to 84.6 deg | schematic |
+| cm_pm | CM loop phase margin, same four loops | at least 45 deg | 86.1 to 88.1 deg | schematic |
+| power | supply power, clock running, 1.8 V, 27 C | at most 5.5 mW | 4.44 mW | schematic |
+| startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 1.31 us | schematic |
 | model_agree | model f0 against transistors | within 1 % | not built | |
 | q_a40 | Q with A = 40 dB, stretch | 4.8 to 5.2 | not built | |
+
+The trim bench chose fcode 7 at every corner, and qcode 9 (tt, ff_hot, ff_cold) or 8 (ss_cold, ss_hot),
+from its estimate at 1.8 V and 27 C with the corner's process.
 
 The project's own rows hold the block budgets:
 
 | row | figure | limit | result | source |
 |---|---|---|---|---|
-| ota_gain | OTA DC gain, loaded | at least 45 dB | 54.5 to 56.9 dB | schematic |
-| ota_gbw | OTA unity-gain frequency | at least 60 MHz | 48.7 to 81.5 MHz (missed at ss_hot and ss_cold, pending) | schematic |
-| ota_tail | OTA tail headroom | at least 0.25 V | 0.250 to 0.820 V | schematic |
-| tgate_ron | tgate R_on over 0.3 to 1.3 V | at most 600 Ohm | 104 to 543 Ohm | schematic |
-| clk_nonoverlap | p1/p2 non-overlap | 1.5 to 4 ns | 1.97 to 3.67 ns | schematic |
-| clk_lag_min, clk_lag_max | lag of p1d, p2d | 0.5 to 1 ns | 0.508 to 0.986 ns | schematic |
+| ota_gain | OTA DC gain, loaded | at least 45 dB | 51.8 to 57.2 dB | schematic |
+| ota_gbw | OTA gain-bandwidth product at 2 MHz | at least 60 MHz | 52.5 to 94.7 MHz (missed at ss_hot and ss_cold, pending) | schematic |
+| ota_tail | OTA tail headroom | at least 0.25 V | 0.266 to 0.841 V | schematic |
+| ota_settle | output settling in the last 5 ns of each phase, clocked | at most 0.1 % | 0.003 to 0.060 % | schematic |
+| ota_headroom | least Vds - Vdsat of every OTA current source, clocked | at least 0 mV | 55 to 125 mV | schematic |
+| ota_settle_swing | swing in that bench | at least 0.95 Vpp | 1.009 to 1.022 Vpp | schematic |
+| noise_probe | probe gain at B over the estimate's transfer, tt | 0.8 to 1.25 | 0.994 (phase o 6.99 against 7.03, phase e 7.17 against 7.22) | schematic |
+| tgate_ron | tgate R_on over 0.3 to 1.3 V | at most 480 Ohm | 71 to 407 Ohm | schematic |
+| clk_nonoverlap | p1/p2 non-overlap | 1.5 to 4 ns | 1.71 to 3.64 ns | schematic |
+| clk_lag_min, clk_lag_max | lag of p1d, p2d | 0.5 to 1 ns | 0.552 to 0.966 ns | schematic |
 | clk_polarity | p1 high while clk is high | 1 | 1 | schematic |
-| clk_power | clock generator power | at most 0.3 mW | 0.062 to 0.120 mW | schematic |
+| clk_power | clock generator power | at most 0.3 mW | 0.078 to 0.153 mW | schematic |
+
+`make crossings` ran each block's shortest bench at four crossings of the ranges (ff at 1.62 V and 85 C, ss
+at 1.98 V and -40 C, and ss and ff with res and cap on the opposite side). Every row held there but
+ota_gbw at ff with res and cap high (54.6 MHz). The table is in `doc/crossings.md`.
 
 The dynamic range is an estimate, because ngspice has no periodic noise analysis and its devices make no
-noise in a transient. The noise bench adds the kT/C of every switched capacitor and the OTAs' closed-loop
-noise in each frozen phase, integrated over the whole band as a variance per sample, each through its own
-discrete-time transfer to the output (`isebiq/noisebench.py`).
+noise in a transient. The noise bench (`isebiq/noisebench.py`) reads every capacitor from the netlist and
+adds four terms, each through its own discrete-time transfer to the output: the kT/C of the switched
+branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise at the summing nodes
+(integrated like a branch charge), and the charge that C25's X-side switch freezes into the state. The
+probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
-Open items, such as the model, the drawn integrator and the missed GBW budget, are listed in
-`signoff/pending`. A whole CI run (`.ci/run` on a clean clone) took 377 s on this machine's 8 cores, 42 minutes of CPU.
+Open items, such as the model, the drawn integrator's sign-off and the missed GBW budget, are listed in
+`signoff/pending`. CI_TIME
 
-The ring-down at tt from the same run, as `make sim` draws it (`isebiq/plot.py`): the differential
-output in grey, and in red its samples at clk's falling edges, which are the filter's output. Between them
-the grey trace shows what bpp/bpn carry in p2.
+The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
+red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
+what bpp/bpn carry in p2.
 
 ![ring-down at tt](doc/ringdown.png)
 
@@ -83,15 +97,16 @@ the grey trace shows what bpp/bpn carry in p2.
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole biquad on transistors at typical: one ring-down at codes 8/8, prints f0 and Q, writes `build/ringdown.png` |
-| `make check` | CI's test: netlists from the schematics, the measurement tests, then `signoff run signoff/isebiq.toml` on every corner |
+| `make sim` | the main job: the whole biquad on transistors at typical, one ring-down at codes 8/8, prints f0 and Q, writes `build/ringdown.png` |
+| `make check` | the tests: netlists from the schematics, the measurement tests, then `signoff run` on `signoff/isebiq.toml` and `signoff/int_bp.toml` at every corner |
 | `make trim` | the tester's trim at typical, as the trim bench runs it |
-| `make generate` | rewrites the schematics and OTA decks that scripts type out (`xschem/generate/`, `benches/generate_ota_decks.py`) |
+| `make layout` | draws int_bp in batch Magic into `build/layout/` (`make layout-png` for its picture) |
+| `make crossings` | each block's shortest bench at the range crossings that the corners leave out, into `doc/crossings.md` (not in CI) |
 
-The project needs `signoff`, its sign-off command, as well as ngspice, xschem and the SKY130 PDK under
-`$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means
-that every failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is missing
-and runs `make check`.
+The project needs `signoff`, its sign-off command, as well as ngspice, xschem, Magic and the SKY130 PDK
+under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN`
+means that every failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is
+missing (pytest and matplotlib in `build/venv`) and runs `make check`.
 
 ## Ports
 
@@ -114,13 +129,29 @@ The tester trims each die once, at 1.8 V and 27 C:
 1. Set both codes to 8, apply a two-cycle 500 kHz burst and fit the ring-down of bp sampled at clk's
    falling edges (AR(2) with a constant term).
 2. Pick fcode for f0 and then qcode for Q from the measured f0 and Q with the pole equation
-   (`isebiq/trim.py`). The f bank scales C25 of int_lp by 0.84 + 0.02 k, the q bank scales Cd the same way.
+   (`isebiq/trim.py`). The f bank scales C25 of int_lp by exactly 0.84 + 0.02 k (42 units and k more),
+   and the q bank scales Cd by about 0.834 + 0.02 k, which the code choice takes as 0.84 + 0.02 k.
 3. Ring down once more with the chosen codes to confirm.
 
 The codes stay fixed afterwards, and the trim bench holds them for its confirming ring-down at every
 corner.
 
-## Layout and area
+## Capacitors, layout and area
 
-Not drawn yet. The schematics hold about 80 pF of MIM, 20 pF of it the references' decoupling, or about
-40,000 um2 at 2 fF/um2, so the macro is expected near 0.08 mm2.
+Every ratio-critical capacitor is a count of one 10 x 10 um cap_mim_m3_1 unit (about 206 fF at tt):
+
+| capacitor | int_bp, each side | int_lp, each side |
+|---|---|---|
+| C25 | 50 units, 10.3 pF | 42 units and the f bank (50 at code 8) |
+| C13 | 19 units | 19 units |
+| Cf | Cf1, 19 units | Cf2, 19 units |
+| Cd | 3 units, two 2.62 um units and the q bank of 2.62 um units | - |
+| Cin | 4 units | - |
+
+The schematics hold about 110 pF of MIM: 79 pF in the two integrators, 20 pF of reference decoupling, 8 pF
+at the OTAs' outputs and 2.5 pF in the CMFBs.
+
+int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan). With the first OTA it
+measured 537 x 201 um (0.108 mm2), with zero DRC errors in Magic's full rules and the kit's KLayout deck
+and an LVS match. It is being redrawn for the resized OTA, so neither configuration lists its layout yet,
+and no row is judged on the extracted core. The rest of the macro is not drawn.

@@ -115,3 +115,41 @@ drawn int_bp refuses. They now sit beside each instance in the hand-written leve
 inside a leaf (the OTA's tail and fold nodes, the CMFB's refresh plates, the clock generator's inner
 stages) had no place left and were dropped; each is a few fF against device junctions of tens of fF.
 
+
+## Dynamic range 64.4 dB once every noise term was counted
+
+With the phase-o OTA noise and C25's switch term counted, the first cut scaled to the 10 um units read
+64.38 dB at ff_hot and 65.80 dB at tt (noise bench, schematic). Longer sinks alone did not help: at the
+OTA's noise bandwidth the kit's nfet shows about 2.3 times the pfet's channel noise for the same gm,
+whatever the L. Sinks at a higher overdrive pushed the fold node up, and the output's low side reached
+0.51 V at ss_hot against 0.41 V. What closed it was res_high_po degeneration of the fold sinks (60 to 90 mV,
+half the sinks' noise), current moved from the top sources into the tail (34 units of tail, 6.5 of top
+source), and 1.96 pF of MIM on each OTA output, which narrows the noise bandwidth mostly in phase o. The
+noise bench now reads 67.59 dB at ff_hot. The worksheet (`doc/ota_worksheet.md`) keeps the steps.
+
+## OTA GBW under its 60 MHz budget at ss_hot
+
+The gain-bandwidth product at 2 MHz reads 52.5 MHz at ss_hot (ota_ac bench, schematic). Without the output
+MIMs it was 62.4 MHz, but the dynamic range fell to 65.9 dB at ff_hot, and more gm would need current that
+the power budget does not have. The budget stands for settling, which reads 0.060 % at ss_hot against
+0.1 % (ota_settle bench). The row stays on the pending list. The figure is now the product at 2 MHz,
+because the switches' on-resistance flattens the loop gain above about 20 MHz and moves the unity
+crossing away from the OTA's own bandwidth.
+
+## Bias start-up stuck behind the sinks' gate capacitance
+
+With 16 pF of fold-sink gate on vbn, the startup bench ran to the end of its window at tt, ss_cold and
+ff_hot. bias_gen's start-up device only fires once vbn falls below about 0.66 V, and the large gate load
+held vbn at its starting value. A 10 kOhm res_high_po (R3) from vbn to the sinks' gates isolates them;
+start-up now reads at most 1.31 us (ss_cold).
+
+## Settling read through the clock edge
+
+The first settling readout gave 0.15 % at ss_hot, all of it the clock edge coupling into the output at
+the phase's end. The readout now stops 0.2 ns before the clock falls through 95 %.
+
+## KLU stalled the ring-down at tt
+
+With `option klu` the ring-down at tt lost its operating point and the transient's own start did not
+finish in 30 minutes; the other corners ran. The default solver takes true gmin stepping to a good
+operating point, so the decks do not use KLU.
