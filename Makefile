@@ -83,7 +83,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, one after the other so that each has the cores
-signoff: netlist layout
+signoff: netlist
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/isebiq.toml
