@@ -85,7 +85,8 @@ branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise
 probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
 Open items, such as the model, the drawn integrator's sign-off and the missed GBW budget, are listed in
-`signoff/pending`. CI_TIME
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 1,491 s on this
+machine's 8 cores while other simulations shared it.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
 red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
@@ -151,7 +152,15 @@ Every ratio-critical capacitor is a count of one 10 x 10 um cap_mim_m3_1 unit (a
 The schematics hold about 110 pF of MIM: 79 pF in the two integrators, 20 pF of reference decoupling, 8 pF
 at the OTAs' outputs and 2.5 pF in the CMFBs.
 
-int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan). With the first OTA it
-measured 537 x 201 um (0.108 mm2), with zero DRC errors in Magic's full rules and the kit's KLayout deck
-and an LVS match. It is being redrawn for the resized OTA, so neither configuration lists its layout yet,
-and no row is judged on the extracted core. The rest of the macro is not drawn.
+int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan): 580.5 x 239.9 um,
+0.139 mm2 (signoff's int_bp.area_um2). The capacitor array takes the right, with the halves in cross quads
+about one centre, a dummy ring and the q bank's small units beside the bus band; the OTA, CMFB and switches
+sit in mirrored rows on the left, with the clocks entering from the left edge. In one clean-clone run with
+its layout listed in `signoff/int_bp.toml`, it had zero DRC errors in Magic's full rules and the kit's
+KLayout deck and an LVS match, and the trim bench with int_bp extracted (capacitance only) and the rest on
+schematics read 497.95 to 502.04 kHz after trim at the five corners. signoff still failed that row,
+because the bench also lists leaves with no layout, so the configuration does not list the layout yet and
+`signoff/pending` says why. The whole-biquad rows of `signoff/isebiq.toml` run int_bp from its schematic
+with estimated loads. The rest of the macro is not drawn.
+
+![int_bp layout](doc/int_bp_layout.png)
