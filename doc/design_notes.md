@@ -153,3 +153,11 @@ the phase's end. The readout now stops 0.2 ns before the clock falls through 95 
 With `option klu` the ring-down at tt lost its operating point and the transient's own start did not
 finish in 30 minutes; the other corners ran. The default solver takes true gmin stepping to a good
 operating point, so the decks do not use KLU.
+
+## The drawn int_bp's f0 row judged on the schematic
+
+With int_bp's layout listed in signoff/int_bp.toml, a clean-clone run passed DRC and LVS, and the trim bench
+on the extracted int_bp read 497.95 to 502.04 kHz after trim at the five corners. signoff still failed the
+row as "met on the schematic", because the trim bench's cell list also names the leaves that int_lp and the
+rest of the macro use, and those have no layout. The configuration went back to no layout. The bench must
+list int_bp alone and bring the other leaves in another way; that is not done yet.
