@@ -183,7 +183,7 @@ xsirp cinap vcmo p2d p2db vdd vss tgate
 xsirn cinan vcmo p2d p2db vdd vss tgate
 
 * Cd, crossed from the own output: 3 units and 2 small ones fixed (0.834 of nominal), the Q bank beside it
-* (16 fF a step, 2 % of Cd), 0.78 pF in all at code 8
+* (15 fF a step, 2 % of Cd), 0.77 pF in all at code 8
 xcdp_1 brp cdap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdp_2 brp cdap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdp_3 brp cdap sky130_fd_pr__cap_mim_m3_1 w=10 l=10

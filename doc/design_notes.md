@@ -7,8 +7,8 @@ Each entry is a failure met while building Isebiq: what failed, why, and what wa
 The tone bench ramps its input in over 4 us and captures after 16 us. Run through the biquad's own
 recursion, this leaves the decaying natural response at -73 dBc in bin 12 of a rectangular DFT, not below
 -80 dBc as planned, because the resonator's envelope settles as a first-order lag (tau 3.2 us) whatever the
-ramp. On transistors the same leakage read -67 to -69 dBc at every amplitude, so hd3 was judged on the
-bench's floor. The capture is now Hann-windowed, with the fundamental from bins 3 to 5 and HD3 from bins 11
+ramp. On transistors the review of the first landing read the same leakage at -67 to -69 dBc at every
+amplitude, so hd3 was judged on the bench's floor. The capture is now Hann-windowed, with the fundamental from bins 3 to 5 and HD3 from bins 11
 to 13. The remnant then reads -105 dBc, and `tests/test_tone.py::test_ramped_start_below_80_dbc`, kept as
 a listed miss until then, passes. At tt the same capture reads -91.0 dBc windowed against -69.1 dBc plain
 (tone bench, schematic).
@@ -92,7 +92,7 @@ non-overlap 1.71 to 3.64 ns (clkgen bench, five corners, schematic). The margins
 
 ## Unselected trim units floated
 
-An unselected bank unit's switched plate was left open. It followed the output through its MIM, went
+An unselected bank unit's switched plate was left open. The review of the first landing found that it followed the output through its MIM, went
 below ground at start-up and leaked through its switch's junction into int_lp's summing node, so the gain
 crept with a 10 us time constant. Every unit's plate now has a second nfet_01v8_lvt switch to vcmi, driven
 by the code's complement made inside the cell, and the MIM's bottom plate sits on the driven side. With
