@@ -85,8 +85,8 @@ branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise
 probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
 Open items, such as the model, the drawn integrator's sign-off and the missed GBW budget, are listed in
-`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 1,491 s on this
-machine's 8 cores while other simulations shared it.
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 1,112 s on this
+machine's 8 cores.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
 red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
