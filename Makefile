@@ -16,13 +16,20 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/leaves.spice
 
 # xschem wants its own folder under HOME, and runs started together share undo files
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# Every leaf as a subcircuit in one file, written here from xschem's netlists, for a bench whose cell list
+# names only the drawn int_bp and takes the rest on schematics (signoff/int_bp.toml's trim)
+build/xschem/leaves.spice: $(NETLISTS)
+	{ echo "* leaves.spice: written by make from build/xschem/*.spice; do not edit"; \
+	  for n in $^; do sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $$n; done; } > $@
+	@test "$$(grep -ci '^\.subckt ' $@)" = "$(words $(NETLISTS))" || { echo "leaves.spice: not one .subckt a leaf"; rm -f $@; exit 1; }
 
 # Python for the tests and plots, beside the system's NumPy
 venv: $(VENV)/bin/python
@@ -44,18 +51,13 @@ trim: netlist
 # drawn int_bp: batch Magic writes its GDS and cells into build/layout; GDS and .mag are never committed
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/int_bp.gds build/int_bp_lvs.spice
+layout: build/layout/int_bp.gds
 
 build/layout/int_bp.gds: layout/int_bp.tcl
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int_bp.tcl > int_bp.log 2>&1 < /dev/null
 	@if grep -q '^Error' $(@D)/int_bp.log || [ ! -s $@ ]; then tail -5 $(@D)/int_bp.log; rm -f $@; exit 1; fi
-
-# the drawn core's schematic for LVS: no estimated wire loads or bottom-plate capacitors
-build/int_bp_lvs.spice: spice/int_bp.spice
-	@mkdir -p $(@D)
-	grep -v '^[cC]' $< > $@
 
 layout-png: build/layout/int_bp.gds
 	$${PYTHON_EXE:-$(PYTHON)} layout/png.py $< build/layout/int_bp.png
@@ -83,7 +85,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, one after the other so that each has the cores
-signoff: netlist
+signoff: netlist layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/isebiq.toml

@@ -83,17 +83,18 @@ cbcf1n cf1an vss {bottom*cf1_bp}
 cblcf2p lcf2ap vss {bottom*cf2_lp}
 cblcf2n lcf2an vss {bottom*cf2_lp}
 
-* wires, estimated as in int_bp and int_lp
-cwxp xp vss 30f
-cwxn xn vss 30f
-cwyp yp vss 100f
-cwyn yn vss 100f
-cw25xp c25xp vss 20f
-cw25xn c25xn vss 20f
+* wires: int_bp's from its extraction (layout/README.md, p side), less the part to the net's own capacitor's
+* other plate, taken here as grounded; int_lp's (lcf2a, lbr) estimated as in int_lp.spice
+cwxp xp vss 149f
+cwxn xn vss 149f
+cwyp yp vss 369f
+cwyn yn vss 369f
+cw25xp c25xp vss 136f
+cw25xn c25xn vss 136f
 cw13p c13yp vss 15f
 cw13n c13yn vss 15f
-cwbrp brp vss 40f
-cwbrn brn vss 40f
+cwbrp brp vss 215f
+cwbrn brn vss 215f
 cwinp cinap vss 10f
 cwinn cinan vss 10f
 cwdp cdap vss 10f
@@ -146,14 +147,14 @@ cbcdn cdan vss {bottom*cd_bp*(1+off_share)}
 cbcf1p cf1ap vss {bottom*cf1_bp}
 cbcf1n cf1an vss {bottom*cf1_bp}
 
-cwxp xp vss 30f
-cwxn xn vss 30f
-cwyp yp vss 100f
-cwyn yn vss 100f
+cwxp xp vss 149f
+cwxn xn vss 149f
+cwyp yp vss 369f
+cwyn yn vss 369f
 cw13p c13yp vss 15f
 cw13n c13yn vss 15f
-cwbrp brp vss 40f
-cwbrn brn vss 40f
+cwbrp brp vss 215f
+cwbrn brn vss 215f
 cwinp cinap vss 10f
 cwinn cinan vss 10f
 cwdp cdap vss 10f

@@ -8,11 +8,11 @@ isebiq clocked settling and current-source headroom of both OTAs, 500 kHz tone, 
 btp inps vcmin v = 0.24*sin(2*pi*500k*max(time-8u, 0))
 btn inns vcmin v = -0.24*sin(2*pi*500k*max(time-8u, 0))
 
-* int_lp stays a schematic, so its devices are read by name. int_bp is read by node voltages, against
-* the saturation voltages of its twin devices in int_lp.
+* int_lp stays a schematic, so its devices are read by name. int_bp is simulated from its extraction, whose
+* devices are renumbered, so it is read by node voltages against the saturation voltages of its twins in int_lp.
 .save v(xdut.p1) v(xdut.p2) v(vdd) v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-.save v(xdut.xbp.xota.tail) v(xdut.xbp.xota.topp) v(xdut.xbp.xota.topn)
-.save v(xdut.xbp.xota.foldp) v(xdut.xbp.xota.foldn) v(xdut.xbp.xota.sp) v(xdut.xbp.xota.sn)
+.save v(xdut.xbp.xota_tail) v(xdut.xbp.xota_topp) v(xdut.xbp.xota_topn)
+.save v(xdut.xbp.xota_foldp) v(xdut.xbp.xota_foldn) v(xdut.xbp.xota_sp) v(xdut.xbp.xota_sn)
 .save v(xdut.xlp.xota.tail) v(xdut.xlp.xota.topp) v(xdut.xlp.xota.topn)
 .save v(xdut.xlp.xota.foldp) v(xdut.xlp.xota.foldn) v(xdut.xlp.xota.sp) v(xdut.xlp.xota.sn)
 .save @m.xdut.xlp.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -35,8 +35,8 @@ let vdsat_m13 = @m.xdut.xlp.xota.xm13.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_m8 = @m.xdut.xlp.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_m14 = @m.xdut.xlp.xota.xm14.msky130_fd_pr__nfet_01v8[vdsat]
 wrdata ota_settle.txt v(xdut.p1) v(xdut.p2) v(vdd) v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-+ v(xdut.xbp.xota.tail) v(xdut.xbp.xota.topp) v(xdut.xbp.xota.topn)
-+ v(xdut.xbp.xota.foldp) v(xdut.xbp.xota.foldn) v(xdut.xbp.xota.sp) v(xdut.xbp.xota.sn)
++ v(xdut.xbp.xota_tail) v(xdut.xbp.xota_topp) v(xdut.xbp.xota_topn)
++ v(xdut.xbp.xota_foldp) v(xdut.xbp.xota_foldn) v(xdut.xbp.xota_sp) v(xdut.xbp.xota_sn)
 + v(xdut.xlp.xota.tail) v(xdut.xlp.xota.topp) v(xdut.xlp.xota.topn)
 + v(xdut.xlp.xota.foldp) v(xdut.xlp.xota.foldn) v(xdut.xlp.xota.sp) v(xdut.xlp.xota.sn)
 + vdsat_m1 vdsat_m4 vdsat_m10 vdsat_m7 vdsat_m13 vdsat_m8 vdsat_m14

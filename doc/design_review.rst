@@ -167,7 +167,7 @@ more for faults between its parts (P1 to P4).
      - serious
      - One 10 x 10 um unit for every ratio-critical capacitor, repeated in the schematics; decoupling
        of 25 um plates.
-     - ``isebiq/noisebench.py`` counts the units; LVS of int_bp (pending with its layout)
+     - ``isebiq/noisebench.py`` counts the units; lvs:int_bp in ``signoff/int_bp.toml``
    * - N6
      - At ff_cold the clock lag was 0.39 ns and the non-overlap 1.52 ns.
      - minor
@@ -200,8 +200,9 @@ more for faults between its parts (P1 to P4).
    * - P2
      - Ideal wire-load estimates inside the leaves would fail LVS of the drawn int_bp.
      - serious
-     - Leaves hold only kit devices; estimates sit beside each instance in the hand-written levels.
-     - LVS of int_bp (pending with its layout)
+     - Leaves hold only kit devices; estimates sit beside each instance in the hand-written levels, and
+       int_bp, now drawn, has none: every configuration simulates its extraction.
+     - lvs:int_bp in ``signoff/int_bp.toml``; the planted fault ``tests/faults/int_bp_bank_unit_side.patch``
    * - P3
      - As N6, found by hand before the run.
      - serious

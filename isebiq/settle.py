@@ -21,7 +21,8 @@ STEP_SHARE = 0.2
 
 CLOCKS = ("xdut.p1", "xdut.p2")
 OUTPUTS = {"int_bp": ("bpp", "bpn"), "int_lp": ("xdut.lpp", "xdut.lpn")}
-INSTANCES = {"int_bp": "xdut.xbp.xota", "int_lp": "xdut.xlp.xota"}
+# node prefixes: int_bp is simulated from its flat extraction, where xota/tail is named xota_tail
+INSTANCES = {"int_bp": "xdut.xbp.xota_", "int_lp": "xdut.xlp.xota."}
 
 # current source: (upper node, lower node, saturation voltage column); vdd and 0 are the rails
 SOURCES = {
@@ -96,7 +97,7 @@ def margins(columns, instance):
                 return 0.0
             if name == "vdd":
                 return columns["vdd"]
-            return columns[f"{instance}.{name}"]
+            return columns[f"{instance}{name}"]
         result[device] = node(upper) - node(lower) - np.abs(columns[vdsat])
     return result
 
@@ -119,7 +120,7 @@ def column_names():
     for outp, outn in OUTPUTS.values():
         names += [outp, outn]
     for instance in INSTANCES.values():
-        names += [f"{instance}.{node}" for node in ("tail", "topp", "topn", "foldp", "foldn", "sp", "sn")]
+        names += [f"{instance}{node}" for node in ("tail", "topp", "topn", "foldp", "foldn", "sp", "sn")]
     names += sorted({vdsat for _, _, vdsat in SOURCES.values()})
     return names
 

@@ -31,11 +31,18 @@ def ring(folder, name, header, netlist, body, fcode, qcode):
     return benchpost.ringdown_figures(folder / name / "ringdown.txt")
 
 
-def main():
+def main(argv):
+    """argv: optionally --leaves FILE, subcircuits for the cells that the bench's netlist lacks."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path = Path(os.environ["SIGNOFF_HEADER"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     body = spicerun.bench_body(Path("benches/ringdown.sp"))
+    if argv:
+        if len(argv) != 2 or argv[0] != "--leaves":
+            raise ValueError(f"usage: python3 -m isebiq.trimbench [--leaves FILE], not {' '.join(argv)}")
+        # A configuration that lists int_bp alone (drawn and extracted) takes the other leaves from their
+        # schematics here; spicerun.run drops any of them that the netlist defines.
+        body = spicerun.expand(Path(argv[1])) + body
 
     tester = folder / "header_tester.spice"
     tester.write_text(tester_header(header_path.read_text()))
@@ -62,7 +69,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (ValueError, RuntimeError, KeyError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -245,34 +245,7 @@ xsfrn cf1an vcmo p1d p1db vdd vss tgate
 xsfinp cf1ap lpn p2d p2db vdd vss tgate
 xsfinn cf1an lpp p2d p2db vdd vss tgate
 
-* bottom plates, 4 fF a unit (m3 over field), estimated
-cbc25p c25yp vss 200f
-cbc25n c25yn vss 200f
-cbc13p c13yp vss 76f
-cbc13n c13yn vss 76f
-cbcinp cinap vss 16f
-cbcinn cinan vss 16f
-cbcdp cdap vss 18f
-cbcdn cdan vss 18f
-cbcf1p cf1ap vss 76f
-cbcf1n cf1an vss 76f
-
-* wire loads, estimated
-cwxp xp vss 30f
-cwxn xn vss 30f
-cwbrp brp vss 40f
-cwbrn brn vss 40f
-cwyp bpp vss 100f
-cwyn bpn vss 100f
-cw25xp c25xp vss 20f
-cw25xn c25xn vss 20f
-cw13p c13yp vss 15f
-cw13n c13yn vss 15f
-cwinp cinap vss 10f
-cwinn cinan vss 10f
-cwdp cdap vss 10f
-cwdn cdan vss 10f
-cwfp cf1ap vss 20f
-cwfn cf1an vss 20f
-cwcmfb cmfb vss 10f
+* No estimated wire loads or bottom-plate capacitors: int_bp is drawn (layout/int_bp.tcl) and every
+* configuration simulates its extraction, so this netlist serves LVS as it stands. A run with --schematic
+* lacks those loads (about 5 % on a MIM column, and each bottom plate's m3 to substrate).
 .ends int_bp

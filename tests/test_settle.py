@@ -103,7 +103,7 @@ def test_margin_subtracts_saturation_voltage():
     for node, value in {"tail": 1.3, "topp": 1.6, "topn": 1.6, "foldp": 0.3, "foldn": 0.3,
                         "sp": 0.07, "sn": 0.07}.items():
         columns[f"x.{node}"] = np.array([value, value])
-    result = settle.margins(columns, "x")
+    result = settle.margins(columns, "x.")
     assert result["M1"][0] == pytest.approx(0.35)
     assert result["M4"][0] == pytest.approx(0.08)
     assert result["M7"][0] == pytest.approx(0.13)

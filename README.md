@@ -155,12 +155,11 @@ at the OTAs' outputs and 2.5 pF in the CMFBs.
 int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan): 580.5 x 239.9 um,
 0.139 mm2 (signoff's int_bp.area_um2). The capacitor array takes the right, with the halves in cross quads
 about one centre, a dummy ring and the q bank's small units beside the bus band; the OTA, CMFB and switches
-sit in mirrored rows on the left, with the clocks entering from the left edge. In one clean-clone run with
-its layout listed in `signoff/int_bp.toml`, it had zero DRC errors in Magic's full rules and the kit's
-KLayout deck and an LVS match, and the trim bench with int_bp extracted (capacitance only) and the rest on
-schematics read 497.95 to 502.04 kHz after trim at the five corners. signoff still failed that row,
-because the bench also lists leaves with no layout, so the configuration does not list the layout yet and
-`signoff/pending` says why. The whole-biquad rows of `signoff/isebiq.toml` run int_bp from its schematic
-with estimated loads. The rest of the macro is not drawn.
+sit in mirrored rows on the left, with the clocks entering from the left edge. `signoff/int_bp.toml` checks
+it: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, extraction of
+capacitance only, and f0 after trim on the trim bench with int_bp extracted and the rest on schematics. In
+`signoff/isebiq.toml` int_bp has its layout too, so every whole-biquad bench simulates the extracted core,
+and `spice/int_bp.spice` carries no estimated loads. The rest of the macro is not drawn; int_lp and the top
+level keep their estimates.
 
 ![int_bp layout](doc/int_bp_layout.png)

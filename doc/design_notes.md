@@ -129,12 +129,23 @@ noise bench now reads 67.59 dB at ff_hot. The worksheet (`doc/ota_worksheet.md`)
 
 ## OTA GBW under its 60 MHz budget at ss_hot
 
-The gain-bandwidth product at 2 MHz reads 52.5 MHz at ss_hot (ota_ac bench, schematic). Without the output
-MIMs it was 62.4 MHz, but the dynamic range fell to 65.9 dB at ff_hot, and more gm would need current that
-the power budget does not have. The budget stands for settling, which reads 0.060 % at ss_hot against
-0.1 % (ota_settle bench). The row stays on the pending list. The figure is now the product at 2 MHz,
-because the switches' on-resistance flattens the loop gain above about 20 MHz and moves the unity
-crossing away from the OTA's own bandwidth.
+The gain-bandwidth product at 2 MHz read 52.5 MHz at ss_hot (ota_ac bench, schematic), against the project's
+60 MHz row. bias_gen is a constant-gm reference, so the OTA's gm goes as 1/R of res_high_po while the load is
+MIM, and the product falls where both are high (ss_hot, and ff with res and cap high in `make crossings`).
+Three attempts are recorded:
+
+| attempt | ss_hot GBW | what else moved |
+|---|---|---|
+| first cut, 0.7 mA tail | 48.7 MHz | |
+| output MIMs left off | 62.4 MHz | dr fell to 65.9 dB at ff_hot |
+| bias_gen's diode M4 (and its copies M13, M17) from W 8 to W 6.8, unit current 22 to 27 uA at tt | 61.3 MHz | power 4.44 to 5.43 mW at tt |
+
+The third is the design now. With it `signoff sim` read 61.3 MHz at ss_hot on the ota_ac bench, whose
+int_bp wire loads now come from the extraction (they cost 2.7 % of GBW against the old estimates), 5.43 mW
+at tt on the power bench, 0.040 % settling at ss_hot and 61 mV of least headroom at ss_cold on ota_settle,
+and 67.6 dB dr at ff_hot, all with int_bp extracted. The price is the power margin: 1.3 % under the
+specification's 5.5 mW. The figure is the product at 2 MHz, because the switches' on-resistance flattens
+the loop gain above about 20 MHz and moves the unity crossing away from the OTA's own bandwidth.
 
 ## Bias start-up stuck behind the sinks' gate capacitance
 
@@ -159,5 +170,8 @@ operating point, so the decks do not use KLU.
 With int_bp's layout listed in signoff/int_bp.toml, a clean-clone run passed DRC and LVS, and the trim bench
 on the extracted int_bp read 497.95 to 502.04 kHz after trim at the five corners. signoff still failed the
 row as "met on the schematic", because the trim bench's cell list also names the leaves that int_lp and the
-rest of the macro use, and those have no layout. The configuration went back to no layout. The bench must
-list int_bp alone and bring the other leaves in another way; that is not done yet.
+rest of the macro use, and those have no layout. The configuration went back to no layout for one commit.
+Fix: the trim bench of signoff/int_bp.toml lists int_bp alone, so its netlist is the extraction, and takes the
+other leaves from `build/xschem/leaves.spice`, which `make netlist` writes from xschem's netlists
+(`python3 -m isebiq.trimbench --leaves ...`). A `signoff sim` of that bench at tt then read 497.95 kHz and
+judged the row on the extraction ("met", no longer "met on the schematic").

@@ -2,8 +2,8 @@
 
 The first integrator is drawn by one Magic Tcl script, `int_bp.tcl`, from the kit's own device
 generators at explicit coordinates. `make layout` runs it in batch Magic and writes
-build/layout/int_bp.gds with its cells, and build/int_bp_lvs.spice, the hand-written netlist
-without the estimated wire loads and bottom-plate capacitors that the drawn core replaces.
+build/layout/int_bp.gds with its cells. The schematic it is checked against is spice/int_bp.spice,
+which holds no estimated wire loads or bottom-plate capacitors, since the extraction gives them.
 `make layout-png` draws doc/int_bp_layout.png. Nothing under build/ is committed.
 
 ## Floorplan
@@ -55,8 +55,8 @@ res_high_po of the schematic.
 ## Checks and figures
 
 The figures below come from this script's layout, checked by signoff's drc, lvs and pex on a
-configuration that lists int_bp with build/int_bp_lvs.spice and the GDS, and the leaves with their
-netlists from `make netlist`.
+configuration that lists int_bp with its schematic and the GDS, and the leaves with their netlists
+from `make netlist` (now signoff/int_bp.toml).
 
 | check | result |
 |---|---|
