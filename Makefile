@@ -81,6 +81,48 @@ build/crossings/%.log: netlist
 	@mkdir -p $(@D)
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
 
+# Gain and phase of the whole biquad at tt, one small tone a frequency on the extracted int_bp (not in CI):
+# make -j4 response. doc/response.md lists every frequency, failures included; the target fails once it is
+# written if a run failed.
+RESPONSE_KHZ := 400 440 460 480 490 500 510 520 540 560 600
+RESPONSE_RUNS := $(RESPONSE_KHZ:%=build/response/%.log)
+RESPONSE_SIM := signoff sim benches/extra.toml response --corner tt
+
+.PHONY: response trim-spread
+
+response: $(RESPONSE_RUNS) venv
+	$(PYTHON) -m isebiq.response table --command "$(RESPONSE_SIM)" doc/response.md doc/response.png \
+	  $(foreach khz,$(RESPONSE_KHZ),$(khz)=build/response/$(khz))
+
+build/response/%.log: netlist layout
+	@mkdir -p $(@D)
+	-$(RESPONSE_SIM) --at ftone=$*e3 -j 1 --out build/response/$* > $@ 2>&1
+
+# Tester's trim on 20 mismatch samples at tt, extracted int_bp (not in CI). --seed 0 draws signoff's seeds 1 to
+# 20 (the first five are q_trim_mc's), and the table checks that exactly these ran. signoff also trims once
+# without mismatch, for the locked rows f0_trim and q_trim, and the table lists that run beside the samples.
+SPREAD_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+SPREAD_CORES ?= 4
+SPREAD_SIM := signoff sim benches/extra.toml trim --corner tt --samples $(words $(SPREAD_SEEDS)) --seed 0
+
+trim-spread: netlist layout venv
+	-$(SPREAD_SIM) -j $(SPREAD_CORES) --out build/spread > build/spread.log 2>&1
+	$(PYTHON) -m isebiq.spread --seeds "$(SPREAD_SEEDS)" --command "$(SPREAD_SIM)" --log build/spread.log \
+	  build/spread doc/trim_spread.md doc/trim_spread.png
+
+# Output valid window against clk at every corner and the HD3 spectrum at tt, read from a finished
+# `signoff run` (not in CI): make timing, or make timing SPEC_DIR=path/to/spec for another run's folders
+SPEC_DIR ?= build/signoff/isebiq/spec
+TIMING_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+TIMING_OUT ?= build/timing
+
+.PHONY: timing
+timing: venv
+	@mkdir -p $(TIMING_OUT)
+	$(PYTHON) -m isebiq.timing $(TIMING_CORNERS:%=$(SPEC_DIR)/ringdown/%) > $(TIMING_OUT)/output_timing.md.tmp
+	mv $(TIMING_OUT)/output_timing.md.tmp $(TIMING_OUT)/output_timing.md
+	$(PYTHON) -m isebiq.spectrum $(SPEC_DIR)/tone/tt/tone.txt $(TIMING_OUT)/hd3_spectrum.png
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 

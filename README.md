@@ -137,6 +137,52 @@ The tester trims each die once, at 1.8 V and 27 C:
 The codes stay fixed afterwards, and the trim bench holds them for its confirming ring-down at every
 corner.
 
+## Real-number model
+
+`model/isebiq.sv` is a real-number SystemVerilog model of the macro for chip simulations (Icarus with
+`iverilog -g2012`, or Verilator). It carries the charge on each summing node from phase to phase, with
+the OTA's finite static gain A, the X-node parasitic, C25, C13, every branch capacitor and both trim banks
+by code, and drives bpp/bpn with int_bp's phase-e value through p1 (valid at clk's falling edge) and its
+phase-o value through p2, as the pins do. `model/README.md` lists its parameters and checks.
+`model/isebiq_ldi.sv` is the same loop from conventional LDI integrators (no C13, the same ratios), kept
+for comparison.
+
+The `model` bench of `signoff/isebiq.toml` reads the model's parameters at each corner (A from the ota_ac
+deck, the OTA's input capacitance from `benches/ota_cin.sp`, the capacitors from the netlist, measured at
+the corner, with the extraction's wiring between their plates), runs the transistor ring-down and the
+model's, and prints f_err_pct for the model_agree row. It then trims the model from its own ring-down at
+codes 8/8, sets A to 40 dB and prints the Q there (q_a40), and does the same for the LDI twin (q_a40_ldi).
+
+A fourth-order channel instances two macros on one clock; the second samples the first at clk's falling
+edge, where it is valid, and the model has no race there:
+
+```systemverilog
+module channel4 (
+  input  real        inp, inn,
+  output real        outp, outn,
+  input  logic       clk,
+  input  logic [3:0] fcode1, qcode1, fcode2, qcode2,
+  input  real        vdd
+);
+  real midp, midn;
+
+  isebiq first (.inp(inp), .inn(inn), .bpp(midp), .bpn(midn), .clk(clk), .fcode(fcode1), .qcode(qcode1),
+                .vdd(vdd));
+  isebiq second (.inp(midp), .inn(midn), .bpp(outp), .bpn(outn), .clk(clk), .fcode(fcode2),
+                 .qcode(qcode2), .vdd(vdd));
+endmodule
+```
+
+Parameters can be set per instance (`isebiq #(.A(400.0)) first (...)`), for example from the model
+bench's figures at a corner.
+
+## Logic
+
+The macro holds no synthesised logic: the trim codes are static pins, and the clock generator is full
+custom on transistors (`xschem/clkgen.sch`), simulated in every whole-biquad bench. So no OpenROAD flow,
+Icarus reset test of logic or logic fault applies. The model's own testbench checks that its outputs carry
+no x or NaN from time 0.
+
 ## Capacitors, layout and area
 
 Every ratio-critical capacitor is a count of one 10 x 10 um cap_mim_m3_1 unit (about 206 fF at tt):

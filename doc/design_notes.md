@@ -129,23 +129,24 @@ noise bench now reads 67.59 dB at ff_hot. The worksheet (`doc/ota_worksheet.md`)
 
 ## OTA GBW under its 60 MHz budget at ss_hot
 
-The gain-bandwidth product at 2 MHz read 52.5 MHz at ss_hot (ota_ac bench, schematic), against the project's
-60 MHz row. bias_gen is a constant-gm reference, so the OTA's gm goes as 1/R of res_high_po while the load is
-MIM, and the product falls where both are high (ss_hot, and ff with res and cap high in `make crossings`).
-Three attempts are recorded:
+The gain-bandwidth product at 2 MHz reads 51.1 MHz at ss_hot (ota_ac bench, int_bp's wire loads from its
+extraction), against the project's 60 MHz row. bias_gen is a constant-gm reference, so the OTA's gm goes as
+1/R of res_high_po while the load is MIM, and the product falls where both are high (ss_hot, and ff with res
+and cap high in `make crossings`). Three attempts are recorded:
 
-| attempt | ss_hot GBW | what else moved |
+| attempt | ss_hot GBW | what failed |
 |---|---|---|
-| first cut, 0.7 mA tail | 48.7 MHz | |
+| first cut, 0.7 mA tail | 48.7 MHz | the row |
 | output MIMs left off | 62.4 MHz | dr fell to 65.9 dB at ff_hot |
-| bias_gen's diode M4 (and its copies M13, M17) from W 8 to W 6.8, unit current 22 to 27 uA at tt | 61.3 MHz | power 4.44 to 5.43 mW at tt |
+| bias_gen's diode M4 (and its copies M13, M17) from W 8 to W 6.8, unit current 22 to 27 uA at tt | 61.3 MHz | HD3 at ss_hot fell from -81.9 to -64.7 dBc, and ff_cold's loop bench found its outputs at the rail |
 
-The third is the design now. With it `signoff sim` read 61.3 MHz at ss_hot on the ota_ac bench, whose
-int_bp wire loads now come from the extraction (they cost 2.7 % of GBW against the old estimates), 5.43 mW
-at tt on the power bench, 0.040 % settling at ss_hot and 61 mV of least headroom at ss_cold on ota_settle,
-and 67.6 dB dr at ff_hot, all with int_bp extracted. The price is the power margin: 1.3 % under the
-specification's 5.5 mW. The figure is the product at 2 MHz, because the switches' on-resistance flattens
-the loop gain above about 20 MHz and moves the unity crossing away from the OTA's own bandwidth.
+The third attempt met GBW, power (5.43 mW at tt), settling (0.040 % at ss_hot), headroom (61 mV at ss_cold)
+and dr (67.6 dB at ff_hot) in `signoff sim` runs with int_bp extracted, but the clean-clone run of the whole
+configuration showed the cost: hd3_stretch missed at ss_hot, ss_cold and ff_hot, and ota_ac gave no value at
+ff_cold. One tone run at ss_hot with W 8 on the same tree read -81.9 dBc again, so the design keeps W 8
+and the row stays pending. The figure is the product at 2 MHz, because the switches' on-resistance flattens
+the loop gain above about 20 MHz and moves the unity crossing away from the OTA's own bandwidth. Settling,
+the figure that the budget stands for, holds at ss_hot.
 
 ## Bias start-up stuck behind the sinks' gate capacitance
 
