@@ -189,7 +189,7 @@ more for faults between its parts (P1 to P4).
      - 0.4 ns after p1 falls, the p1d tgates' charge moves bp by 54 to 166 mV differential.
      - minor
      - Harmless inside the macro; the output's valid window against clk goes into the datasheet.
-     - datasheet (not written yet)
+     - ``doc/datasheet.md`` (output timing, from ``make timing`` on a whole run)
    * - P1
      - Noise and power did not close together: scaling the capacitors 1.5 times with the first cut's
        sink rule cost about 6.1 mW.

@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=na}
 T {cascode like the OTA} 560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
 L=1.0
-W=8
+W=7.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {unit nfet, diode through M3} 860 50 0 0 0.2 0.2 {}
+T {unit nfet, diode through M3; W 7.4: W 8 missed settling at ss_hot, W 7.0 cost 7 dB of HD3 there} 860 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5
 L=0.5
 W=16
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l29 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l32 sig_type=std_logic lab=rs}
-T {K = 4 beta multiplier} 260 310 0 0 0.2 0.2 {}
+T {K = 32 / 7.4 = 4.3 beta multiplier} 260 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=R1
 W=1.0
 L=9.0
@@ -174,7 +174,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l33 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {sets the unit current: 22 uA at tt} 560 310 0 0 0.2 0.2 {}
+T {sets the unit current: about 24 uA at tt} 560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=M9
 L=0.5
 W=16
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=nd}
 T {cascode like the OTA} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M13
 L=1.0
-W=8
+W=7.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 1220 550 0 1 {name=l67 sig_type=std_logic lab=ne}
 T {half of M3} 1160 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M17
 L=1.0
-W=4.0
+W=3.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

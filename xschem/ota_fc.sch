@@ -17,7 +17,7 @@ C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=vbnc}
 C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=vbn}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vss}
-T {The bias unit is bias_gen's W 16 / L 0.5 PMOS, about 23 uA at tt. Tail 34 units, top sources 6.5,
+T {The bias unit is bias_gen's W 16 / L 0.5 PMOS, about 25 uA at tt. Tail 34 units, top sources 6.5,
 each fold node sinks 23.5: 21 from vbn through degenerated replicas, the rest from cmfb.} -300 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.5

@@ -129,10 +129,10 @@ noise bench now reads 67.59 dB at ff_hot. The worksheet (`doc/ota_worksheet.md`)
 
 ## OTA GBW under its 60 MHz budget at ss_hot
 
-The gain-bandwidth product at 2 MHz reads 51.1 MHz at ss_hot (ota_ac bench, int_bp's wire loads from its
-extraction), against the project's 60 MHz row. bias_gen is a constant-gm reference, so the OTA's gm goes as
-1/R of res_high_po while the load is MIM, and the product falls where both are high (ss_hot, and ff with res
-and cap high in `make crossings`). Three attempts are recorded:
+The gain-bandwidth product at 2 MHz reads 55.7 MHz at ss_hot (ota_ac bench, int_bp's wire loads from its
+extraction, bias_gen's diode at W 7.4), against the project's 60 MHz row. bias_gen is a constant-gm
+reference, so the OTA's gm goes as 1/R of res_high_po while the load is MIM, and the product falls where both
+are high (ss_hot, and ff with res and cap high in `make crossings`). Three attempts are recorded:
 
 | attempt | ss_hot GBW | what failed |
 |---|---|---|
@@ -143,10 +143,39 @@ and cap high in `make crossings`). Three attempts are recorded:
 The third attempt met GBW, power (5.43 mW at tt), settling (0.040 % at ss_hot), headroom (61 mV at ss_cold)
 and dr (67.6 dB at ff_hot) in `signoff sim` runs with int_bp extracted, but the clean-clone run of the whole
 configuration showed the cost: hd3_stretch missed at ss_hot, ss_cold and ff_hot, and ota_ac gave no value at
-ff_cold. One tone run at ss_hot with W 8 on the same tree read -81.9 dBc again, so the design keeps W 8
-and the row stays pending. The figure is the product at 2 MHz, because the switches' on-resistance flattens
-the loop gain above about 20 MHz and moves the unity crossing away from the OTA's own bandwidth. Settling,
-the figure that the budget stands for, holds at ss_hot.
+ff_cold. The figure is the product at 2 MHz, because the switches' on-resistance flattens the loop gain above
+about 20 MHz and moves the unity crossing away from the OTA's own bandwidth. Settling, the figure that the
+budget stands for, is judged by the ota_settle row; the next section sets the bias from it.
+
+## Settling missed at ss_hot once int_bp was extracted
+
+With the diode back at W 8, the clean-clone run of the whole configuration read ota_settle at 0.105 % at
+ss_hot against its 0.1 % row (int_bp's OTA; int_lp's read 0.041 %). The schematic had read 0.060 % there: the
+extraction adds about 0.4 pF of wiring at each X node, which lowers the feedback factor and slows the phase-e
+step. The bias sets the current, and with it both the settling and the headroom that HD3 needs at 1.62 V, so
+three widths of the diode were run at ss_hot on the same tree (`signoff sim` of ota_settle and of tone, int_bp
+extracted):
+
+| M4, M13 (M17 half) | unit current at tt | ota_settle, ss_hot | HD3, ss_hot |
+|---|---|---|---|
+| W 8 | 22 uA | 0.105 % | -81.9 dBc |
+| W 7.4 | about 24 uA | 0.067 % | -75.2 dBc |
+| W 7.0 | - | 0.048 % | -68.2 dBc |
+
+The design takes W 7.4. Its unit current is read from bias_gen's supply current in the startup bench at
+tt, 113.1 uA against 102.3 uA at W 8. At W 7.4 the same tree's runs read HD3 at -75.6 dBc at ss_cold and
+-81.2 dBc at ff_hot, power 4.86 mW at tt, the OTA's tail headroom 0.260 V at ss_cold (row 0.25 V), the least current-source
+headroom in the clocked run 57.7 mV at ss_cold, and a
+gain-bandwidth product of 55.7 MHz at ss_hot, so ota_gbw stays pending.
+
+## The first gain fault stopped a corner's run instead of failing the gain
+
+The first planted gain fault drew bias_gen's vbnc diode M10 at W 8 in place of W 4. It cut the OTA's gain to
+43.4 dB at tt, but at ss_cold the ota_ac deck gave no value (at W 7, run here as well, it found no unity
+crossing there: the outputs had left their operating point), so the ota_gain row
+read "not measured" rather than failed, and signoff did not count the fault as caught. A fault must move a
+row's figure at every corner. The fault now draws ota_fc's nmos cascodes at L 0.15: the deck measures at all
+five corners and the gain falls to 42.8 dB at ff_hot (`tests/faults/ota_cascode_min_length.patch`).
 
 ## Bias start-up stuck behind the sinks' gate capacitance
 

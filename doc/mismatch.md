@@ -16,4 +16,4 @@ B's offset is the level the fitted ring-down settles to. Every sample is listed;
 The spread is small: 0.07 kHz in f0 and 0.002 in Q. The kit's MIM mismatch falls with the square root of
 the plate area, and each ratio is set by capacitors of 4 to 50 units of 100 um2, so f0 and Q move little.
 The offsets are the OTAs' and the switches', which mismatch moves; they were not split by source. The 20-sample spreads
-before and after trim are not run yet.
+before and after trim, on the extracted int_bp, are in `doc/trim_spread.md`.

@@ -7,7 +7,9 @@ sinks of 23.5 units each. Twenty-one of those units are copies of bias_gen's deg
 with a W 1 / L 9 res_high_po per unit), and the last four come from the cmfb pin. Each output carries
 1.96 pF of MIM to limit the noise bandwidth.
 
-All figures are from the schematic netlists of this tree. The block benches are `ota_ac`, `benches/ota_noise.sp`
+All figures are from the schematic netlists, with int_bp's estimated wire loads, as they stood before int_bp
+was drawn; the README's results table holds the figures on the extracted core, and doc/design_notes.md the
+later GBW attempt. The block benches are `ota_ac`, `benches/ota_noise.sp`
 (run on the corner's header and cells as signoff writes them for ota_ac), `ota_settle` (the whole macro,
 clocked) and `power`.
 

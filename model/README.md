@@ -50,6 +50,9 @@ The banks scale with the codes as C25_lp = c25_lp (0.84 + 0.02 fcode) and Cd = c
 With A large the model reduces to B(n) = (1-d) B(n-1) + k1 L(n-1/2) + g Vin(n-1) and L(n+1/2) =
 L(n-1/2) - k2 B(n), where d = Cd/C25_bp, k1 = Cf1/C25_bp, k2 = Cf2/C25_lp and g = Cin/C25_bp.
 
+With finite gain, one integrator's charge equations give a magnitude error of
+m = (1/A)(1 + (C7 + C10)/C13 + C13/C25) and a phase error of (1/A)^2 ((C7 + C10)/C25)/(2 tan(wT/2)).
+
 ### Example: a fourth-order channel
 
 Two macros in cascade share the clock. The second samples the first's output at clk's falling edge,
