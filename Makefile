@@ -39,13 +39,13 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install -q pytest matplotlib
 
 # whole biquad at typical: ring-down, f0 and Q, a plot
-sim: netlist venv
+sim: netlist layout venv
 	set -o pipefail; signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
 	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
 	@grep '^ringdown tt:' build/sim.log
 
 # tester's trim at typical: estimate, code choice, confirmation
-trim: netlist
+trim: netlist layout
 	signoff sim signoff/isebiq.toml trim --corner tt --out build/signoff/trim
 
 # drawn int_bp: batch Magic writes its GDS and cells into build/layout; GDS and .mag are never committed
@@ -72,12 +72,13 @@ CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/cr
 crossings: $(CROSS_RUNS)
 	{ echo "# Crossings"; echo; \
 	  echo "Written by \`make crossings\` from the tables of \`signoff sim benches/crossings.toml BENCH --corner C\`"; \
-	  echo "(schematic, run on $$(date -u +%Y-%m-%d)). Every row is listed, failures too."; echo; \
+	  echo "(run on $$(date -u +%Y-%m-%d)). The block benches simulate schematics; the ringdown bench simulates int_bp as"; \
+	  echo "extracted by Magic and the other blocks from their schematics. Every row is listed, failures too."; echo; \
 	  echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	  for run in $(CROSS_RUNS); do tail -n +3 $${run%.log}/spec/table.md || exit 1; done; } > doc/crossings.md
 
 # A missed row still writes its table; a run that writes none fails the target above.
-build/crossings/%.log: netlist
+build/crossings/%.log: netlist layout
 	@mkdir -p $(@D)
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
 
@@ -119,7 +120,9 @@ TIMING_OUT ?= build/timing
 .PHONY: timing
 timing: venv
 	@mkdir -p $(TIMING_OUT)
-	$(PYTHON) -m isebiq.timing $(TIMING_CORNERS:%=$(SPEC_DIR)/ringdown/%) > $(TIMING_OUT)/output_timing.md.tmp
+	{ echo "# Output timing"; echo; \
+	  echo "Written by \`make timing\` (isebiq/timing.py) from the ring-down runs of a finished \`signoff run\`; do not edit."; \
+	  echo; $(PYTHON) -m isebiq.timing $(TIMING_CORNERS:%=$(SPEC_DIR)/ringdown/%); } > $(TIMING_OUT)/output_timing.md.tmp
 	mv $(TIMING_OUT)/output_timing.md.tmp $(TIMING_OUT)/output_timing.md
 	$(PYTHON) -m isebiq.spectrum $(SPEC_DIR)/tone/tt/tone.txt $(TIMING_OUT)/hd3_spectrum.png
 

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from isebiq import benchpost, sampling  # noqa: E402
 
 
-def draw(path, out, title="Ring-down at tt, codes 8/8 (schematic)"):
+def draw(path, out, title="Ring-down at tt, codes 8/8 (int_bp extracted, the rest on schematics)"):
     data = sampling.read_columns(path, ["time", "clk", "bpp", "bpn"])
     time_us, diff = data["time"] * 1e6, data["bpp"] - data["bpn"]
     edges, samples = benchpost.bp_samples(path)

@@ -29,53 +29,63 @@ still gives an exact Q.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/isebiq.toml` (the run that `make check` makes in
-CI), simulated on the schematics with estimated wire loads at the five corners of the specification: tt,
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C). Nothing
-in this table is extracted, and the model is not built yet. The range is the least and greatest value over
-the corners.
+Every figure below comes from one clean-clone CI run (`.ci/run` at commit d883e86, 2026-12-25): `signoff run
+signoff/isebiq.toml` at the five corners of the specification, tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), and `signoff run signoff/int_bp.toml`. In every
+whole-biquad bench int_bp is the drawn core as Magic extracted it (capacitance only), and the other blocks
+are schematics with estimated wire loads ("extracted" below). signoff's tables say "on the schematic" for
+these, because the configuration is of kind models. The range is the least and greatest value over the
+corners. `doc/datasheet.md` gives every corner's figure.
 
 | row | figure | limit | result | source |
 |---|---|---|---|---|
-| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 494.05 kHz | schematic |
-| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 492.82 to 494.54 kHz | schematic |
-| f0_trim | f0 after trim | 492.5 to 507.5 kHz | 498.07 to 499.63 kHz | schematic |
-| q_trim | Q after trim | 4.8 to 5.2 | 4.962 to 5.018 | schematic |
-| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.961 to 4.964 | schematic |
-| hd3 | HD3 at 500 kHz, Hann-windowed capture | at most -60 dBc | -100.8 to -89.0 dBc | schematic |
-| hd3_swing | output swing for hd3 | at least 1 Vpp | 1.283 to 1.303 Vpp | schematic |
-| hd3_stretch | HD3, stretch | at most -66 dBc | -89.0 dBc worst (met) | schematic |
-| dr | dynamic range over 450 to 550 kHz | at least 66 dB | 67.59 (ff_hot) to 70.15 dB | estimate from kT/C and .noise on the schematic |
-| pm | OTA phase margin, lowest of both integrators in both phases | at least 60 deg | 82.9 to 84.6 deg | schematic |
-| cm_pm | CM loop phase margin, same four loops | at least 45 deg | 86.1 to 88.1 deg | schematic |
-| power | supply power, clock running, 1.8 V, 27 C | at most 5.5 mW | 4.44 mW | schematic |
-| startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 1.31 us | schematic |
-| model_agree | model f0 against transistors | within 1 % | not built | |
-| q_a40 | Q with A = 40 dB, stretch | 4.8 to 5.2 | not built | |
+| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 492.66 kHz | extracted |
+| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 491.06 to 493.28 kHz | extracted |
+| f0_trim | f0 after trim (both configurations) | 492.5 to 507.5 kHz | 497.95 to 502.04 kHz | extracted |
+| q_trim | Q after trim | 4.8 to 5.2 | 4.968 to 5.042 | extracted |
+| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.967 to 4.970 | extracted |
+| hd3 | HD3 at 500 kHz, Hann-windowed capture | at most -60 dBc | -98.5 to -75.2 dBc | extracted |
+| hd3_swing | output swing for hd3 | at least 1 Vpp | 1.282 to 1.301 Vpp | extracted |
+| hd3_stretch | HD3, stretch | at most -66 dBc | -75.2 dBc worst (met) | extracted |
+| dr | dynamic range over 450 to 550 kHz | at least 66 dB | 67.66 (ff_hot) to 70.14 dB | estimate from kT/C and .noise, int_bp extracted |
+| pm | OTA phase margin, both integrators in both phases | at least 60 deg | 82.7 to 84.7 deg | schematic |
+| cm_pm | CM loop phase margin, same four loops | at least 45 deg | 86.3 to 88.1 deg | schematic |
+| power | supply power, clock running, tt | at most 5.5 mW | 4.86 mW | extracted |
+| startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 1.33 us | schematic |
+| model_agree | model f0 against the transistors' | within 1 % | 0.007 to 0.051 % | model against extracted |
+| q_a40 | Q with A = 40 dB, after the model's own trim, stretch | 4.8 to 5.2 | 5.001 to 5.049 | model |
+| drc, lvs, pex | int_bp's layout: Magic and KLayout DRC, netgen LVS, extraction | clean, match | 0 errors, match | layout |
+| faults | three planted faults (two circuit, one layout) | each caught | 3 of 3 caught | both configurations |
 
-The trim bench chose fcode 7 at every corner, and qcode 9 (tt, ff_hot, ff_cold) or 8 (ss_cold, ss_hot),
-from its estimate at 1.8 V and 27 C with the corner's process.
+The trim bench chose fcode 7 and qcode 9 at tt, 7 and 8 at ss_cold and ss_hot, and 6 and 10 at ff_hot and
+ff_cold, from its estimate at 1.8 V and 27 C with the corner's process. The model's conventional LDI twin,
+with the same parameters, reads Q 4.508 to 4.595 at A = 40 dB: the C13 integrators keep Q within 1 % of 5
+where the LDI loop loses 8 to 10 %.
 
 The project's own rows hold the block budgets:
 
 | row | figure | limit | result | source |
 |---|---|---|---|---|
-| ota_gain | OTA DC gain, loaded | at least 45 dB | 51.8 to 57.2 dB | schematic |
-| ota_gbw | OTA gain-bandwidth product at 2 MHz | at least 60 MHz | 52.5 to 94.7 MHz (missed at ss_hot and ss_cold, pending) | schematic |
-| ota_tail | OTA tail headroom | at least 0.25 V | 0.266 to 0.841 V | schematic |
-| ota_settle | output settling in the last 5 ns of each phase, clocked | at most 0.1 % | 0.003 to 0.060 % | schematic |
-| ota_headroom | least Vds - Vdsat of every OTA current source, clocked | at least 0 mV | 55 to 125 mV | schematic |
-| ota_settle_swing | swing in that bench | at least 0.95 Vpp | 1.009 to 1.022 Vpp | schematic |
-| noise_probe | probe gain at B over the estimate's transfer, tt | 0.8 to 1.25 | 0.994 (phase o 6.99 against 7.03, phase e 7.17 against 7.22) | schematic |
+| ota_gain | OTA DC gain, loaded | at least 45 dB | 51.7 to 57.2 dB | schematic |
+| ota_gbw | OTA gain-bandwidth product at 2 MHz | at least 60 MHz | 55.7 to 99.4 MHz (missed at ss_hot; pending, three attempts) | schematic |
+| ota_tail | OTA tail headroom | at least 0.25 V | 0.260 to 0.831 V | schematic |
+| ota_settle | output settling in the last 5 ns of each phase, clocked | at most 0.1 % | 0.004 to 0.067 % | extracted |
+| ota_headroom | least Vds - Vdsat of every OTA current source, clocked | at least 0 mV | 57.7 to 126.8 mV | extracted |
+| ota_settle_swing | swing in that bench | at least 0.95 Vpp | 1.007 to 1.017 Vpp | extracted |
+| noise_probe | probe gain at B over the estimate's transfer, tt | 0.8 to 1.25 | 0.987 | extracted |
 | tgate_ron | tgate R_on over 0.3 to 1.3 V | at most 480 Ohm | 71 to 407 Ohm | schematic |
 | clk_nonoverlap | p1/p2 non-overlap | 1.5 to 4 ns | 1.71 to 3.64 ns | schematic |
 | clk_lag_min, clk_lag_max | lag of p1d, p2d | 0.5 to 1 ns | 0.552 to 0.966 ns | schematic |
 | clk_polarity | p1 high while clk is high | 1 | 1 | schematic |
 | clk_power | clock generator power | at most 0.3 mW | 0.078 to 0.153 mW | schematic |
 
+"schematic" rows are block benches; ota_ac carries int_bp's wire loads from its extraction. int_bp's
+area from signoff is 139,264 um2 (580.5 x 239.9 um).
+
 `make crossings` ran each block's shortest bench at four crossings of the ranges (ff at 1.62 V and 85 C, ss
-at 1.98 V and -40 C, and ss and ff with res and cap on the opposite side). Every row held there but
-ota_gbw at ff with res and cap high (54.6 MHz). The table is in `doc/crossings.md`.
+at 1.98 V and -40 C, and ss and ff with res and cap on the opposite side), with int_bp extracted in the
+ring-down. Every row held there but ota_gbw at ff with res and cap high (57.6 MHz). The table is in
+`doc/crossings.md`.
 
 The dynamic range is an estimate, because ngspice has no periodic noise analysis and its devices make no
 noise in a transient. The noise bench (`isebiq/noisebench.py`) reads every capacitor from the netlist and
@@ -84,8 +94,8 @@ branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise
 (integrated like a branch charge), and the charge that C25's X-side switch freezes into the state. The
 probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
-Open items, such as the model, the drawn integrator's sign-off and the missed GBW budget, are listed in
-`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 1,112 s on this
+The one open item, the OTA's GBW budget at ss_hot with its three recorded attempts, is listed in
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 2,695 s (45 minutes, at commit d883e86) on this
 machine's 8 cores.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
@@ -102,10 +112,14 @@ what bpp/bpn carry in p2.
 | `make check` | the tests: netlists from the schematics, the measurement tests, then `signoff run` on `signoff/isebiq.toml` and `signoff/int_bp.toml` at every corner |
 | `make trim` | the tester's trim at typical, as the trim bench runs it |
 | `make layout` | draws int_bp in batch Magic into `build/layout/` (`make layout-png` for its picture) |
+| `make test` | the measurement and model tests alone (pytest, with Icarus and Verilator for the model) |
 | `make crossings` | each block's shortest bench at the range crossings that the corners leave out, into `doc/crossings.md` (not in CI) |
+| `make response` | the magnitude response at tt, one transistor tone run a frequency from 400 to 600 kHz, into `doc/response.md` and `doc/response.png` (not in CI) |
+| `make trim-spread` | the tester's trim on 20 fixed-seed mismatch samples at tt, into `doc/trim_spread.md` and `doc/trim_spread.png` (not in CI) |
+| `make timing` | the output's valid window at every corner and the HD3 spectrum at tt, read from a finished `signoff run` (not in CI) |
 
-The project needs `signoff`, its sign-off command, as well as ngspice, xschem, Magic and the SKY130 PDK
-under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN`
+The project needs `signoff`, its sign-off command, as well as ngspice, xschem, Magic, netgen, KLayout,
+Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN`
 means that every failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is
 missing (pytest and matplotlib in `build/venv`) and runs `make check`.
 

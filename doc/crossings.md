@@ -1,7 +1,8 @@
 # Crossings
 
 Written by `make crossings` from the tables of `signoff sim benches/crossings.toml BENCH --corner C`
-(schematic, run on 2026-12-25). Every row is listed, failures too.
+(run on 2026-12-25). The block benches simulate schematics; the ringdown bench simulates int_bp as
+extracted by Magic and the other blocks from their schematics. Every row is listed, failures too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,35 +30,35 @@ Written by `make crossings` from the tables of `signoff sim benches/crossings.to
 | Tgate on-resistance, worst over 0.3 to 1.3 V, so that R_on C25 stays under 5 ns with C25 at 10.4 pF (transistors) | at most 480 | 114.03 | Ohm | ss_highv_cold | 114.03 | 114.03 | met on the schematic |
 | Tgate on-resistance, worst over 0.3 to 1.3 V, so that R_on C25 stays under 5 ns with C25 at 10.4 pF (transistors) | at most 480 | 204.6 | Ohm | ss_rc_low | 204.6 | 204.6 | met on the schematic |
 | Tgate on-resistance, worst over 0.3 to 1.3 V, so that R_on C25 stays under 5 ns with C25 at 10.4 pF (transistors) | at most 480 | 71.237 | Ohm | ff_rc_high | 71.237 | 71.237 | met on the schematic |
-| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 82.773 | deg | ff_lowv_hot | 82.773 | 82.773 | met on the schematic |
-| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 87.824 | deg | ff_lowv_hot | 87.824 | 87.824 | met on the schematic |
-| OTA open-loop DC gain, loaded (transistors) | at least 45 | 50.645 | dB | ff_lowv_hot | 50.645 | 50.645 | met on the schematic |
-| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 82.239 | MHz | ff_lowv_hot | 82.239 | 82.239 | met on the schematic |
-| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.55927 | V | ff_lowv_hot | 0.55927 | 0.55927 | met on the schematic |
-| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 82.318 | deg | ss_highv_cold | 82.318 | 82.318 | met on the schematic |
-| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 85.841 | deg | ss_highv_cold | 85.841 | 85.841 | met on the schematic |
-| OTA open-loop DC gain, loaded (transistors) | at least 45 | 57.835 | dB | ss_highv_cold | 57.835 | 57.835 | met on the schematic |
-| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 60.413 | MHz | ss_highv_cold | 60.413 | 60.413 | met on the schematic |
-| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.55218 | V | ss_highv_cold | 0.55218 | 0.55218 | met on the schematic |
-| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 81.05 | deg | ss_rc_low | 81.05 | 81.05 | met on the schematic |
-| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 87.829 | deg | ss_rc_low | 87.829 | 87.829 | met on the schematic |
-| OTA open-loop DC gain, loaded (transistors) | at least 45 | 56.621 | dB | ss_rc_low | 56.621 | 56.621 | met on the schematic |
-| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 92.08 | MHz | ss_rc_low | 92.08 | 92.08 | met on the schematic |
-| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.45319 | V | ss_rc_low | 0.45319 | 0.45319 | met on the schematic |
-| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 83.795 | deg | ff_rc_high | 83.795 | 83.795 | met on the schematic |
-| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 85.839 | deg | ff_rc_high | 85.839 | 85.839 | met on the schematic |
-| OTA open-loop DC gain, loaded (transistors) | at least 45 | 51.793 | dB | ff_rc_high | 51.793 | 51.793 | met on the schematic |
-| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 54.593 | MHz | ff_rc_high | 54.593 | 54.593 | missed on the schematic |
-| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.66687 | V | ff_rc_high | 0.66687 | 0.66687 | met on the schematic |
-| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.29282 | us | ff_lowv_hot | 0.29282 | 0.29282 | met on the schematic |
-| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.44241 | us | ss_highv_cold | 0.44241 | 0.44241 | met on the schematic |
-| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.45159 | us | ss_rc_low | 0.45159 | 0.45159 | met on the schematic |
-| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.4853 | us | ff_rc_high | 0.4853 | 0.4853 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 492.08 | kHz | ff_lowv_hot | 492.08 | 492.08 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 492.08 | kHz | ff_lowv_hot | 492.08 | 492.08 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 494.74 | kHz | ss_highv_cold | 494.74 | 494.74 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 494.74 | kHz | ss_highv_cold | 494.74 | 494.74 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 494.08 | kHz | ss_rc_low | 494.08 | 494.08 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 494.08 | kHz | ss_rc_low | 494.08 | 494.08 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 493.01 | kHz | ff_rc_high | 493.01 | 493.01 | met on the schematic |
-| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 493.01 | kHz | ff_rc_high | 493.01 | 493.01 | met on the schematic |
+| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 82.469 | deg | ff_lowv_hot | 82.469 | 82.469 | met on the schematic |
+| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 87.801 | deg | ff_lowv_hot | 87.801 | 87.801 | met on the schematic |
+| OTA open-loop DC gain, loaded (transistors) | at least 45 | 50.352 | dB | ff_lowv_hot | 50.352 | 50.352 | met on the schematic |
+| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 86.804 | MHz | ff_lowv_hot | 86.804 | 86.804 | met on the schematic |
+| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.54871 | V | ff_lowv_hot | 0.54871 | 0.54871 | met on the schematic |
+| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 82.255 | deg | ss_highv_cold | 82.255 | 82.255 | met on the schematic |
+| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 86.03 | deg | ss_highv_cold | 86.03 | 86.03 | met on the schematic |
+| OTA open-loop DC gain, loaded (transistors) | at least 45 | 58.127 | dB | ss_highv_cold | 58.127 | 58.127 | met on the schematic |
+| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 63.973 | MHz | ss_highv_cold | 63.973 | 63.973 | met on the schematic |
+| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.53946 | V | ss_highv_cold | 0.53946 | 0.53946 | met on the schematic |
+| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 80.645 | deg | ss_rc_low | 80.645 | 80.645 | met on the schematic |
+| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 87.684 | deg | ss_rc_low | 87.684 | 87.684 | met on the schematic |
+| OTA open-loop DC gain, loaded (transistors) | at least 45 | 56.175 | dB | ss_rc_low | 56.175 | 56.175 | met on the schematic |
+| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 97.52 | MHz | ss_rc_low | 97.52 | 97.52 | met on the schematic |
+| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.44255 | V | ss_rc_low | 0.44255 | 0.44255 | met on the schematic |
+| OTA differential phase margin under integrator loading, both phases (transistors) | at least 60 | 83.727 | deg | ff_rc_high | 83.727 | 83.727 | met on the schematic |
+| OTA common-mode loop phase margin, switched-capacitor CMFB frozen in each phase (transistors) | at least 45 | 85.992 | deg | ff_rc_high | 85.992 | 85.992 | met on the schematic |
+| OTA open-loop DC gain, loaded (transistors) | at least 45 | 51.922 | dB | ff_rc_high | 51.922 | 51.922 | met on the schematic |
+| OTA gain-bandwidth product at 2 MHz into the int_bp phase-e load (transistors) | at least 60 | 57.622 | MHz | ff_rc_high | 57.622 | 57.622 | missed on the schematic |
+| Headroom across the OTA's tail source at its operating point (transistors) | at least 0.25 | 0.66152 | V | ff_rc_high | 0.66152 | 0.66152 | met on the schematic |
+| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.32226 | us | ff_lowv_hot | 0.32226 | 0.32226 | met on the schematic |
+| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.42295 | us | ss_highv_cold | 0.42295 | 0.42295 | met on the schematic |
+| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.48944 | us | ss_rc_low | 0.48944 | 0.48944 | met on the schematic |
+| Bias generator start-up: time from the supply ramp's end to 95% of the final bias current (transistors) | at most 5 | 0.3904 | us | ff_rc_high | 0.3904 | 0.3904 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 488.98 | kHz | ff_lowv_hot | 488.98 | 488.98 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 488.98 | kHz | ff_lowv_hot | 488.98 | 488.98 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 493.6 | kHz | ss_highv_cold | 493.6 | 493.6 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 493.6 | kHz | ss_highv_cold | 493.6 | 493.6 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 491.21 | kHz | ss_rc_low | 491.21 | 491.21 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 491.21 | kHz | ss_rc_low | 491.21 | 491.21 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, typical (transistors) | at least 485, at most 515 | 491.83 | kHz | ff_rc_high | 491.83 | 491.83 | met on the schematic |
+| Ring-down centre frequency before trim, codes 8/8, inside the trim's reach (transistors) | at least 465, at most 535 | 491.83 | kHz | ff_rc_high | 491.83 | 491.83 | met on the schematic |

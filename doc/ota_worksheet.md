@@ -9,7 +9,8 @@ with a W 1 / L 9 res_high_po per unit), and the last four come from the cmfb pin
 
 All figures are from the schematic netlists, with int_bp's estimated wire loads, as they stood before int_bp
 was drawn; the README's results table holds the figures on the extracted core, and doc/design_notes.md the
-later GBW attempt. The block benches are `ota_ac`, `benches/ota_noise.sp`
+later GBW attempts and the bias current that settling at ss_hot then set (bias_gen's diode at W 7.4,
+about 10 % more current than here). The block benches are `ota_ac`, `benches/ota_noise.sp`
 (run on the corner's header and cells as signoff writes them for ota_ac), `ota_settle` (the whole macro,
 clocked) and `power`.
 
