@@ -95,8 +95,8 @@ branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise
 probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
 The one open item, the OTA's GBW budget at ss_hot with its three recorded attempts, is listed in
-`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 2,695 s (45 minutes, at commit d883e86) on this
-machine's 8 cores.
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 2,646 s (44 minutes,
+at commit 422a8c0) on this machine's 8 cores, and gave every figure of the table above again, digit for digit.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
 red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
@@ -118,10 +118,10 @@ what bpp/bpn carry in p2.
 | `make trim-spread` | the tester's trim on 20 fixed-seed mismatch samples at tt, into `doc/trim_spread.md` and `doc/trim_spread.png` (not in CI) |
 | `make timing` | the output's valid window at every corner and the HD3 spectrum at tt, read from a finished `signoff run` (not in CI) |
 
-The project needs `signoff`, its sign-off command, as well as ngspice, xschem, Magic, netgen, KLayout,
-Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN`
-means that every failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what is
-missing (pytest and matplotlib in `build/venv`) and runs `make check`.
+The project needs `signoff`, its sign-off command, as well as ngspice, xschem, Magic, netgen, KLayout, Icarus
+Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`,
+means signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints.
+`.ci/run` installs what is missing (pytest and matplotlib in `build/venv`) and runs `make check`.
 
 ## Ports
 

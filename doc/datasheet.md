@@ -52,11 +52,11 @@ The next stage samples bpp/bpn with a branch that opens at clk's falling edge, a
 branch does. Sampling at clk's rising edge reads a scaled copy of the low-pass state instead.
 
 The window below is read from the ring-down runs of the CI run named under Electrical characteristics (int_bp
-extracted, the rest on schematics) by `make timing` (`isebiq/timing.py`, into `doc/output_timing.md`), over the 80 clock periods of the ring that
-the ringdown row fits (from 12.2 us), at each corner. B counts as valid from the time after clk rises at which it comes within 1 mV (or 0.1 % of the
-ring's peak, if larger) of its value 1 ns before clk falls, and until it first moves by 1 mV after clk
-falls. The step is B 2 ns after clk falls less B 1 ns before: the p1d tgates' charge as they open, and
-the start of p2's C13 charge.
+extracted, the rest on schematics) by `make timing` (`isebiq/timing.py`, into `doc/output_timing.md`), over
+the 80 clock periods of the ring that the ringdown row fits (from 12.2 us), at each corner. B counts as valid
+from the time after clk rises at which it comes within 1 mV (or 0.1 % of the ring's peak, if larger) of its
+value 1 ns before clk falls, and until it first moves by 1 mV after clk falls. The step is B 2 ns after clk
+falls less B 1 ns before: the p1d tgates' charge as they open, and the start of p2's C13 charge.
 
 | corner | valid from (ns after clk rises) | valid until (ns after clk falls) | step after clk falls (mV, differential) |
 |---|---|---|---|
@@ -76,7 +76,8 @@ its own bench. Sampled anywhere in p2, the output carries the step and then C13'
 
 All figures in this section come from one clean-clone CI run (`.ci/run` at commit d883e86, 2026-12-25):
 `signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with ota_gbw its one open row, and `signoff run
-signoff/int_bp.toml`, which ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+signoff/int_bp.toml`, which ended SIGNOFF PASS. A second clean-clone run at commit 422a8c0, which added
+this datasheet, printed the same value for every row at every corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap
 low) and ff_cold (ff, 1.98 V, -40 C, res and cap low). Source: "extracted" means a whole-biquad bench with
 int_bp as Magic extracted it (capacitance only) and every other block on its schematic with estimated wire
@@ -214,13 +215,15 @@ loop's own ring-down at 8/8 trims to. At A = 40 dB the isebiq loop's Q stays wit
 loop's falls 8 to 10 %: the C13 integrators' phase error goes as 1/A squared, the LDI's as 1/A.
 
 The model's self-checking bench (`model/tb_isebiq.sv`, Icarus, run by `make test`) checks a known-answer
-ring-down at ideal gain against the pole equation (within 0.1 %; both print f0 495.888 kHz and Q 4.9857), the trim codes' moves listed under Trim, a reset with no x or NaN on any output, and a cascade of
-two. At A = 100 it reads a Q error of 0.080 % for this loop against -10.56 % for the LDI loop.
+ring-down at ideal gain against the pole equation (within 0.1 %; both print f0 495.888 kHz and Q 4.9857), the
+trim codes' moves listed under Trim, a reset with no x or NaN on any output, and a cascade of two. At A = 100
+it reads a Q error of 0.080 % for this loop against -10.56 % for the LDI loop.
 
 ## Plots
 
-The ring-down at tt, as `make sim` draws it from the whole biquad (drawn by `isebiq/plot.py` from the CI run's ringdown bench at tt, int_bp extracted): the differential output in
-grey, and in red its samples at clk's falling edges, which are the filter's output.
+The ring-down at tt, as `make sim` draws it from the whole biquad (drawn by `isebiq/plot.py` from the CI run's
+ringdown bench at tt, int_bp extracted): the differential output in grey, and in red its samples at clk's
+falling edges, which are the filter's output.
 
 ![ring-down at tt](ringdown.png)
 
@@ -232,8 +235,8 @@ f0 492.7 kHz.
 
 ![gain against frequency at tt](response.png)
 
-The spectrum of the tone bench's 64 Hann-windowed samples at tt (`make timing`, from the CI run's tone bench at tt, int_bp extracted), with the bins that the hd3
-row reads marked:
+The spectrum of the tone bench's 64 Hann-windowed samples at tt (`make timing`, from the CI run's tone bench
+at tt, int_bp extracted), with the bins that the hd3 row reads marked:
 
 ![HD3 spectrum at tt](hd3_spectrum.png)
 

@@ -11,4 +11,4 @@ Written by `make timing` (isebiq/timing.py) from the ring-down runs of a finishe
 | ff_cold | 22.9 | 0.72 | 61.2 |
 | worst | 38.5 | 0.72 | 69.5 |
 
-Read from `/work/ci8/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/work/ci8/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/work/ci8/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/work/ci8/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/work/ci8/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
+Read from `/work/ci9/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
