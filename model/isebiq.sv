@@ -4,30 +4,42 @@
 // from the phase before and the node is solved again, with vcmi and vcmo as the zero of the half circuit.
 `timescale 1ns / 1ps
 
-// typical values, shared with the LDI model and the benches
+// Typical values, shared with the LDI model and the benches: the model bench's figures at tt (signoff/isebiq.toml,
+// bench model, int_bp extracted; clean-clone run at commit 422a8c0). int_bp's capacitors carry the extraction's
+// fringe between their plates, and each summing node the OTA's input (461 fF, benches/ota_cin.sp) and its wiring.
 package isebiq_tt;
-  localparam real A = 585.0;           // ota_ac gain at tt, 55.3 dB
-  localparam real CX = 0.80e-12;       // OTA input at tt (0.76 pF with its output at DC gain) and wiring
-  localparam real C25_BP = 10.38e-12;  // 50 units
-  localparam real C13 = 3.94e-12;      // 19 units
-  localparam real CIN = 0.83e-12;      // 4 units
-  localparam real CD = 0.78e-12;       // fixed part and q bank at code 8
-  localparam real CF = 3.94e-12;       // 19 units
-  localparam real C25_LP = 10.38e-12;  // 42 units and f bank at code 8
+  localparam real A = 589.0;           // ota_ac gain at tt, 55.40 dB
+  localparam real CX_BP = 0.6152e-12;  // OTA input and 155 fF of extracted wiring
+  localparam real CX_LP = 0.4906e-12;  // OTA input and the 30 fF wire estimate
+  localparam real C25_BP = 10.858e-12;  // 50 units
+  localparam real C13_BP = 4.167e-12;  // 19 units
+  localparam real CIN = 0.8640e-12;    // 4 units
+  localparam real CD = 0.8050e-12;     // fixed part and q bank at code 8
+  localparam real CF1 = 4.1045e-12;    // 19 units
+  localparam real C25_LP = 10.302e-12;  // 42 units and f bank at code 8
+  localparam real C13_LP = 3.9149e-12;  // 19 units
+  localparam real CF2 = 3.9149e-12;    // 19 units
+
+  // Each bank scales its capacitor by 0.84 + 0.02 code (1.00 at code 8). An unknown code reads as 8, so that
+  // a chip simulation runs before its trim is loaded.
+  function automatic real bank(input logic [3:0] code);
+    if ($isunknown(code)) return 1.0;
+    return 0.84 + 0.02 * $itor(code);
+  endfunction
 endpackage
 
 module isebiq #(
   parameter real A = isebiq_tt::A,
-  parameter real cx_bp = isebiq_tt::CX,
-  parameter real cx_lp = isebiq_tt::CX,
+  parameter real cx_bp = isebiq_tt::CX_BP,
+  parameter real cx_lp = isebiq_tt::CX_LP,
   parameter real c25_bp = isebiq_tt::C25_BP,
-  parameter real c13_bp = isebiq_tt::C13,
+  parameter real c13_bp = isebiq_tt::C13_BP,
   parameter real cin = isebiq_tt::CIN,
   parameter real cd = isebiq_tt::CD,
-  parameter real cf1 = isebiq_tt::CF,
+  parameter real cf1 = isebiq_tt::CF1,
   parameter real c25_lp = isebiq_tt::C25_LP,
-  parameter real c13_lp = isebiq_tt::C13,
-  parameter real cf2 = isebiq_tt::CF
+  parameter real c13_lp = isebiq_tt::C13_LP,
+  parameter real cf2 = isebiq_tt::CF2
 ) (
   input  real        inp,
   input  real        inn,
@@ -39,11 +51,7 @@ module isebiq #(
   input  real        vdd
 );
 
-  // An unknown code reads as 8, so that a chip simulation runs before its trim is loaded.
-  function automatic real bank(input logic [3:0] code);
-    if ($isunknown(code)) return 1.0;
-    return 0.84 + 0.02 * $itor(code);
-  endfunction
+  import isebiq_tt::bank;
 
   // charge on each X-side plate group, half circuit
   real bp_q25, bp_qx, bp_qin, bp_qd;

@@ -5,14 +5,14 @@
 
 module isebiq_ldi #(
   parameter real A = isebiq_tt::A,
-  parameter real cx_bp = isebiq_tt::CX,
-  parameter real cx_lp = isebiq_tt::CX,
+  parameter real cx_bp = isebiq_tt::CX_BP,
+  parameter real cx_lp = isebiq_tt::CX_LP,
   parameter real c25_bp = isebiq_tt::C25_BP,
   parameter real cin = isebiq_tt::CIN,
   parameter real cd = isebiq_tt::CD,
-  parameter real cf1 = isebiq_tt::CF,
+  parameter real cf1 = isebiq_tt::CF1,
   parameter real c25_lp = isebiq_tt::C25_LP,
-  parameter real cf2 = isebiq_tt::CF
+  parameter real cf2 = isebiq_tt::CF2
 ) (
   input  real        inp,
   input  real        inn,
@@ -24,10 +24,7 @@ module isebiq_ldi #(
   input  real        vdd
 );
 
-  function automatic real bank(input logic [3:0] code);
-    if ($isunknown(code)) return 1.0;
-    return 0.84 + 0.02 * $itor(code);
-  endfunction
+  import isebiq_tt::bank;
 
   // charge on each summing node and branch plate, half circuit
   real bp_q, bp_qin, bp_qd;

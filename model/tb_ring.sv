@@ -7,16 +7,16 @@ module tb_ring #(
   parameter int qcode = 8,
   parameter real vdd = 1.8,
   parameter real A = isebiq_tt::A,
-  parameter real cx_bp = isebiq_tt::CX,
-  parameter real cx_lp = isebiq_tt::CX,
+  parameter real cx_bp = isebiq_tt::CX_BP,
+  parameter real cx_lp = isebiq_tt::CX_LP,
   parameter real c25_bp = isebiq_tt::C25_BP,
-  parameter real c13_bp = isebiq_tt::C13,
+  parameter real c13_bp = isebiq_tt::C13_BP,
   parameter real cin = isebiq_tt::CIN,
   parameter real cd = isebiq_tt::CD,
-  parameter real cf1 = isebiq_tt::CF,
+  parameter real cf1 = isebiq_tt::CF1,
   parameter real c25_lp = isebiq_tt::C25_LP,
-  parameter real c13_lp = isebiq_tt::C13,
-  parameter real cf2 = isebiq_tt::CF
+  parameter real c13_lp = isebiq_tt::C13_LP,
+  parameter real cf2 = isebiq_tt::CF2
 );
 
   localparam real STOP = 22400.0;

@@ -6,7 +6,7 @@ are the gain-insensitive, stray-insensitive kind of "Systematic generation of sw
 integrators with application in telecommunication systems" (da Rocha and Bermudez, section 4, networks 4
 and 5): an added capacitor C13 holds the OTA's feedback while the integrating capacitor is open, so the
 integrator's phase error goes as 1/A squared. With the OTA's gain at 40 dB the model's Q moves by 0.08 %,
-against 10.6 % for a conventional LDI loop of the same ratios (`model/tb_isebiq.sv`, codes 8/8).
+against 10.7 % for a conventional LDI loop of the same ratios (`model/tb_isebiq.sv`, codes 8/8).
 Centre frequency and Q carry 4-bit trims on static pins, set once by the tester.
 
 Every figure below names the run that made it and its source: schematic, extracted (int_bp drawn and
@@ -143,9 +143,9 @@ The codes stay fixed afterwards. Each bank scales its capacitor from 0.84 at cod
 | code | f0 against codes 8/8 | Q against codes 8/8 | plan |
 |---|---|---|---|
 | fcode 0 | +9.24 % | +9.24 % | f0 +9.1 % |
-| fcode 15 | -6.42 % | -6.42 % | f0 -6.3 % |
+| fcode 15 | -6.41 % | -6.41 % | f0 -6.3 % |
 | qcode 0 | -0.32 % | +19.42 % | Q +19 % |
-| qcode 15 | +0.29 % | -12.52 % | Q -12 % |
+| qcode 15 | +0.28 % | -12.52 % | Q -12 % |
 
 So fcode steps f0 by about 1 % and qcode steps Q by about 2 %.
 
@@ -215,9 +215,9 @@ loop's own ring-down at 8/8 trims to. At A = 40 dB the isebiq loop's Q stays wit
 loop's falls 8 to 10 %: the C13 integrators' phase error goes as 1/A squared, the LDI's as 1/A.
 
 The model's self-checking bench (`model/tb_isebiq.sv`, Icarus, run by `make test`) checks a known-answer
-ring-down at ideal gain against the pole equation (within 0.1 %; both print f0 495.888 kHz and Q 4.9857), the
+ring-down at ideal gain against the pole equation (within 0.1 %; both print f0 495.009 kHz and Q 5.0470), the
 trim codes' moves listed under Trim, a reset with no x or NaN on any output, and a cascade of two. At A = 100
-it reads a Q error of 0.080 % for this loop against -10.56 % for the LDI loop.
+it reads a Q error of 0.080 % for this loop against -10.67 % for the LDI loop.
 
 ## Plots
 

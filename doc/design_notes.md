@@ -150,11 +150,14 @@ budget stands for, is judged by the ota_settle row; the next section sets the bi
 ## Settling missed at ss_hot once int_bp was extracted
 
 With the diode back at W 8, the clean-clone run of the whole configuration read ota_settle at 0.105 % at
-ss_hot against its 0.1 % row (int_bp's OTA; int_lp's read 0.041 %). The schematic had read 0.060 % there: the
-extraction adds about 0.4 pF of wiring at each X node, which lowers the feedback factor and slows the phase-e
-step. The bias sets the current, and with it both the settling and the headroom that HD3 needs at 1.62 V, so
-three widths of the diode were run at ss_hot on the same tree (`signoff sim` of ota_settle and of tone, int_bp
-extracted):
+ss_hot against its 0.1 % row (int_bp's OTA; int_lp's read 0.041 %). The schematic had read 0.060 % there. The
+extraction adds 155 fF of wiring at each X node and 252 fF of fringe between C13's plates, and C13 hangs on X
+in phase e, so X carries about 0.4 pF more than the schematic gave it. That lowers the feedback factor and
+slows the phase-e step (figures from `isebiq/modelbench.py`'s wiring read of the extracted netlist). Most of
+it is C13's own plate fringe, which comes with its 19 units wherever they sit; shorter X straps could trim the
+155 fF of wiring, which was not tried. The bias sets the current, and with it both the settling and the
+headroom that HD3 needs at 1.62 V, so three widths of the diode were run at ss_hot on the same tree (`signoff
+sim` of ota_settle and of tone, int_bp extracted):
 
 | M4, M13 (M17 half) | unit current at tt | ota_settle, ss_hot | HD3, ss_hot |
 |---|---|---|---|
@@ -175,7 +178,7 @@ The first planted gain fault drew bias_gen's vbnc diode M10 at W 8 in place of W
 crossing there: the outputs had left their operating point), so the ota_gain row
 read "not measured" rather than failed, and signoff did not count the fault as caught. A fault must move a
 row's figure at every corner. The fault now draws ota_fc's nmos cascodes at L 0.15: the deck measures at all
-five corners and the gain falls to 42.8 dB at ff_hot (`tests/faults/ota_cascode_min_length.patch`).
+five corners and the gain falls to 42.4 dB at ff_hot (`tests/faults/ota_cascode_min_length.patch`).
 
 ## Bias start-up stuck behind the sinks' gate capacitance
 
@@ -205,3 +208,13 @@ Fix: the trim bench of signoff/int_bp.toml lists int_bp alone, so its netlist is
 other leaves from `build/xschem/leaves.spice`, which `make netlist` writes from xschem's netlists
 (`python3 -m isebiq.trimbench --leaves ...`). A `signoff sim` of that bench at tt then read 497.95 kHz and
 judged the row on the extraction ("met", no longer "met on the schematic").
+
+## The model's defaults came from a run the project does not keep
+
+The typical values in `model/isebiq.sv` took the OTA's input capacitance (0.76 pF) from an `.ac` run of
+ota_fc alone that is not a project bench, and one C13 and one Cf for both integrators, typed from unit
+counts. With those defaults the model rang at 493.565 kHz and Q 4.9874 at A = 585, against 492.727 kHz and
+Q 5.049 from the model bench at tt. Cause: the defaults were written before the model bench and the
+extraction existed. Fix: the package `isebiq_tt` now holds the model bench's own figures at tt (clean-clone
+run at commit 422a8c0), split per integrator, and the self-checking bench rings within 0.002 % of that bench
+with them. The bank law moved into the same package, so the LDI twin no longer carries its own copy.

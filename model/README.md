@@ -29,22 +29,24 @@ reads the phase-e value without a race.
 
 ### Parameters
 
-Every capacitor is one side of the differential circuit. The defaults are the typical values. A is the
-ota_ac bench's gain at tt, and cx is the OTA's input capacitance at tt (0.76 pF, from an `.ac` run of
-ota_fc alone with its output free to swing, which is not a project bench), plus the 30 fF wire estimate
-and the X switches' junctions on each summing node.
+Every capacitor is one side of the differential circuit. The defaults, in the package `isebiq_tt`, are
+the model bench's figures at tt from the clean-clone CI run at commit 422a8c0, so that the model with its
+defaults is the one that bench compared with the transistors at tt. A is the ota_ac deck's gain; the
+capacitors are the netlist's MIMs measured at tt, with int_bp's extracted fringe between each capacitor's
+plates; cx is the OTA's input capacitance from `benches/ota_cin.sp` (461 fF, in int_bp's phase-e network)
+plus the wiring on each summing node: 155 fF from int_bp's extraction, and the 30 fF estimate of int_lp.
 
 | parameter | meaning | unit | default |
 |---|---|---|---|
-| A | OTA static gain, both OTAs | V/V | 585 (55.3 dB) |
-| cx_bp, cx_lp | summing node to ground, int_bp and int_lp | F | 0.80e-12 |
-| c25_bp | integrating capacitor of int_bp | F | 10.38e-12 |
-| c13_bp, c13_lp | added capacitor C13 of each integrator (not in isebiq_ldi) | F | 3.94e-12 |
-| cin | input branch, C7 type | F | 0.83e-12 |
-| cd | damping branch at qcode 8, bank included, C7 type, crossed | F | 0.78e-12 |
-| cf1 | int_lp to int_bp, C10 type, crossed | F | 3.94e-12 |
-| c25_lp | integrating capacitor of int_lp at fcode 8, bank included | F | 10.38e-12 |
-| cf2 | int_bp to int_lp, C10 type | F | 3.94e-12 |
+| A | OTA static gain, both OTAs | V/V | 589 (55.40 dB) |
+| cx_bp, cx_lp | summing node to ground, int_bp and int_lp | F | 0.6152e-12, 0.4906e-12 |
+| c25_bp | integrating capacitor of int_bp | F | 10.858e-12 |
+| c13_bp, c13_lp | added capacitor C13 of each integrator (not in isebiq_ldi) | F | 4.167e-12, 3.9149e-12 |
+| cin | input branch, C7 type | F | 0.8640e-12 |
+| cd | damping branch at qcode 8, bank included, C7 type, crossed | F | 0.8050e-12 |
+| cf1 | int_lp to int_bp, C10 type, crossed | F | 4.1045e-12 |
+| c25_lp | integrating capacitor of int_lp at fcode 8, bank included | F | 10.302e-12 |
+| cf2 | int_bp to int_lp, C10 type | F | 3.9149e-12 |
 
 The banks scale with the codes as C25_lp = c25_lp (0.84 + 0.02 fcode) and Cd = cd (0.84 + 0.02 qcode).
 With A large the model reduces to B(n) = (1-d) B(n-1) + k1 L(n-1/2) + g Vin(n-1) and L(n+1/2) =
@@ -96,9 +98,9 @@ vvp -n build/tb_isebiq.vvp
 
 It drives the same burst as `benches/ringdown.sp` (two cycles of a 500 kHz square wave, 0.7 V
 differential peak, edges inside p2) and fits f0 and Q to 80 samples of the ring from 12.2 us, as the
-transistor bench does. At A = 1e9 both models give the pole equation's 495.888 kHz and Q 4.9857 within
+transistor bench does. At A = 1e9 both models give the pole equation's 495.009 kHz and Q 5.0470 within
 0.1 %, and every sample follows the difference equations above within 3e-8 of the peak, in a single
-macro and in the second of two in cascade. The trims move f0 by +9.24 % at fcode 0 and -6.42 % at 15,
+macro and in the second of two in cascade. The trims move f0 by +9.24 % at fcode 0 and -6.41 % at 15,
 and Q by +19.42 % at qcode 0 and -12.52 % at 15 (the exact pole equation, against the rule of thumb's
 +9.1, -6.3, +19 and -12 %).
 
@@ -106,16 +108,16 @@ With the default capacitors, the same run gives:
 
 | A | isebiq f0 | isebiq Q | isebiq_ldi f0 | isebiq_ldi Q |
 |---|---|---|---|---|
-| 1e9 | 495.888 kHz | 4.9857 | 495.888 kHz | 4.9857 |
-| 585 (tt) | 493.565 kHz | 4.9874 | 494.834 kHz | 4.8869 |
-| 560 (55 dB) | 493.462 kHz | 4.9875 | 494.787 kHz | 4.8825 |
-| 100 (40 dB) | 482.609 kHz | 4.9897 | 489.822 kHz | 4.4590 |
+| 1e9 | 495.009 kHz | 5.0470 | 495.009 kHz | 5.0470 |
+| 589 (tt) | 492.736 kHz | 5.0487 | 493.986 kHz | 4.9466 |
+| 560 (55 dB) | 492.619 kHz | 5.0488 | 493.933 kHz | 4.9415 |
+| 100 (40 dB) | 481.920 kHz | 5.0511 | 489.078 kHz | 4.5087 |
 
-At 40 dB the C13 integrators hold Q within 0.08 %, while the conventional ones lose 10.6 %. Both lose
-f0 with gain, the C13 integrators about twice as much, which trim takes up. The defaults are typical
-values; the model bench (`isebiq/modelbench.py`, the bench `model` of `signoff/isebiq.toml`) reads the
-parameters at each corner from block benches and the netlist and compares the model's ring-down with the
-transistors'.
+At 40 dB the C13 integrators hold Q within 0.08 %, while the conventional ones lose 10.7 %. Both lose
+f0 with gain, the C13 integrators about twice as much, which trim takes up. At A = 589 the defaults
+give the model bench's figures at tt (492.727 kHz, Q 5.049; LDI 493.977 kHz, Q 4.947) within 0.002 %. The
+model bench (`isebiq/modelbench.py`, the bench `model` of `signoff/isebiq.toml`) reads the parameters at
+each corner from block benches and the netlist and compares the model's ring-down with the transistors'.
 
 `isebiq/model.py` runs one ring-down through `model/tb_ring.sv` for Python:
 
