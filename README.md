@@ -95,8 +95,9 @@ branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise
 probe bench checks two of those transfers on transistors by gating an error into int_bp's summing nodes.
 
 The one open item, the OTA's GBW budget at ss_hot with its three recorded attempts, is listed in
-`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 2,646 s (44 minutes,
-at commit 422a8c0) on this machine's 8 cores, and gave every figure of the table above again, digit for digit.
+`signoff/pending`. A whole CI run (`.ci/run` on a clean clone, both configurations) took 2,559 s (43 minutes,
+at commit 4337f42, cloned into an empty temporary folder with an empty HOME) on this machine's 8 cores,
+and gave every figure of the tables above again, digit for digit.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
 red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
