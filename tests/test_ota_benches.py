@@ -1,7 +1,6 @@
 """The OTA decks: loop-gain read-out on known loops, and the noise sum against the schematic."""
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,8 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LOOPS = ("bp_e", "bp_o", "lp_e", "lp_o")
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def control_section(deck):
@@ -50,7 +47,6 @@ DEFAULTS = dict(p2_bp_e=300e6, p2_bp_o=200e6, p2_lp_e=250e6, p2_lp_o=120e6,
                 q2_bp_e=150e6, q2_bp_o=90e6, q2_lp_e=200e6, q2_lp_o=120e6)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("worst_pm, worst_cm", [("lp_o", "bp_o"), ("bp_e", "lp_e")])
 def test_margins_are_the_least_of_four_loops(tmp_path, worst_pm, worst_cm):
     poles = dict(DEFAULTS)
@@ -67,7 +63,6 @@ def test_margins_are_the_least_of_four_loops(tmp_path, worst_pm, worst_cm):
     assert figures[f"pm_{worst_pm}"] == pytest.approx(figures["pm_deg"])
 
 
-@needs_ngspice
 def test_gain_and_product(tmp_path):
     code, figures = run_ac(tmp_path, {})
     assert code == 0
@@ -76,7 +71,6 @@ def test_gain_and_product(tmp_path):
     assert figures["tail_v"] == pytest.approx(0.4, abs=1e-6)
 
 
-@needs_ngspice
 def test_loop_without_crossing_fails(tmp_path):
     code, figures = run_ac(tmp_path, {"a0": 0.5})
     assert code != 0
