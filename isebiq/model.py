@@ -16,7 +16,7 @@ PARAMETERS = ("A", "cx_bp", "cx_lp", "c25_bp", "c13_bp", "cin", "cd", "cf1", "c2
               "vdd")
 FS = 8e6
 PERIOD = 1 / FS
-STEPS = 179
+STEPS = 131
 
 
 def _tool(name):

@@ -24,7 +24,7 @@ module ring_burst (
   initial begin
     inp = 0.5 * vdd;
     inn = 0.5 * vdd;
-    #8096.25;
+    #2096.25;
     repeat (2) begin
       inp = 0.5 * vdd + 0.35; inn = 0.5 * vdd - 0.35;
       #1000;

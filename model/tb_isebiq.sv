@@ -31,7 +31,7 @@ endpackage
 module ring_channel #(
   parameter bit LDI = 1'b0,
   parameter real A = 1e9,
-  parameter int EDGES = 179
+  parameter int EDGES = 131
 ) (
   input  logic       clk,
   input  real        inp,
@@ -114,8 +114,8 @@ endmodule
 module tb_isebiq;
   import ring_math::*;
 
-  localparam int EDGES = 179;
-  localparam int RING_FIRST = 98;    // first falling edge after 12.2 us
+  localparam int EDGES = 131;
+  localparam int RING_FIRST = 50;    // first falling edge after 6.2 us
   localparam int RING_SAMPLES = 80;
 
   logic clk;
@@ -180,7 +180,7 @@ module tb_isebiq;
   end
 
   initial begin
-    #22400;
+    #16400;
 
     // known answer at ideal gain
     expected(8, 8, f0_ref, q_ref);

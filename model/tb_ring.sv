@@ -19,7 +19,7 @@ module tb_ring #(
   parameter real cf2 = isebiq_tt::CF2
 );
 
-  localparam real STOP = 22400.0;
+  localparam real STOP = 16400.0;
 
   logic clk;
   real supply = vdd;

@@ -8,16 +8,16 @@ from isebiq import benchpost, timing
 CASES = Path(__file__).parent / "cases"
 
 PERIOD = 125e-9
-FIRST = 96
+FIRST = 48
 # clk as the harness drives it: 0.5 ns edges, high from 0 to 62.5 ns, so it crosses mid-swing at these times
 RISE, FALL = 0.25e-9, 62.75e-9
 LAG, TAU1 = 1e-9, 4e-9
 RAMP = 0.2e-9
 P2_LAG, TAU2 = 4e-9, 5e-9
-WINDOW = 98 - FIRST
+WINDOW = 50 - FIRST
 
 
-def record(path, b, q, step, delay, stop=22.4e-6, tau=TAU1, glitch=0.0):
+def record(path, b, q, step, delay, stop=16.4e-6, tau=TAU1, glitch=0.0):
     """A wrdata run: in each p1, B settles from where p2 left it to b; after clk falls, a ramp of height step
     starting delay after the edge; from 4 ns after the edge, p2 pulls B to q. One value a period from FIRST on.
     A glitch, if given, moves B 1.5 ns before clk falls.
@@ -152,7 +152,7 @@ def test_still_output_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     path = tmp_path / "ringdown.txt"
-    record(path, *base(), stop=22.2e-6)
+    record(path, *base(), stop=16.2e-6)
     with pytest.raises(ValueError):
         timing.measure(path)
 

@@ -1,0 +1,4 @@
+* int_bp, extracted by Magic, cut off in the middle of a line
+.subckt int_bp inp inn vdd vss
+X1 brp p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt ad=0.429 pd=2.93 as=0.806 ps=5.82 w=2.6 l=0.15
+X3 brp p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt ad=0.806 pd=5.82 as=
