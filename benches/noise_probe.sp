@@ -3,15 +3,15 @@ isebiq noise probe: an error gated into int_bp's summing nodes, whole biquad on 
 .param fcode=8 qcode=8
 .include harness.spice
 
-* Inputs rest at the common mode. isebiq.probebench puts the error source inside its own copy of int_bp
-* and points xdut at that copy.
+* Inputs rest at the common mode. isebiq.probebench adds its sources to a copy of the netlist's int_bp
+* (the extraction) and points xdut at that copy. For the charge case it also writes the gate's integral.
 vbp inps vcmin 0
 vbn inns vcmin 0
 
 .save v(clk) v(bpp) v(bpn)
 .control
 set num_threads=1
-tran 1n 12.2u
+tran 1n 6.2u 0 20n
 wrdata probe.txt v(clk) v(bpp) v(bpn)
 .endc
 .end

@@ -80,6 +80,23 @@ def ktc_variance(capacitors_farad, c25_farad, temp_c, samplings=2):
     return samplings * BOLTZMANN * kelvin * sum(capacitors) / c25_farad**2
 
 
+def switch_share(branches_farad, c13_farad, gain):
+    """Part of a charge moved across C25's X switch as it opens that ends up in the state.
+
+    The switch opens at the end of phase e and leaves q on C25's X plate and -q on X. In phase o, X,
+    C13 (to Y) and the branches Cb form one island, and with Y = -A X its charge gives
+    X (C13 (1 + A) + Cb) = -q. The branches leave X at the end of phase o carrying Cb X, so X keeps
+    -q - Cb X. In the next phase e the plate joins X again and C25 takes the sum,
+    q - q - Cb X = q Cb / (C13 (1 + A) + Cb), which is then integrated like a branch charge.
+    Wiring on X adds to the denominator only, wiring on the branch plates to Cb (about 4 %); both are left
+    out.
+    """
+    _check_positive("branch capacitance", branches_farad)
+    _check_positive("C13", c13_farad)
+    _check_positive("OTA gain", gain)
+    return branches_farad / (c13_farad * (1 + gain) + branches_farad)
+
+
 def series(first, second):
     _check_positive("capacitance", first)
     _check_positive("capacitance", second)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OTA_BENCH = ROOT / "benches" / "ota_noise.sp"
 SPICE = ROOT / "spice"
 OTA_FIGURES = ("vn2_bp_e", "vn2_lp_e", "vn2x_bp_o", "vn2x_lp_o")
+GAIN_FIGURES = ("gain_bp_o", "gain_lp_o")
 CAPACITORS = ("c25_bp", "c13_bp", "cin_bp", "cd_bp", "cf1_bp", "c25_lp", "c13_lp", "cf2_lp")
 OTA_PARAMETERS = CAPACITORS + ("cin_next",)
 
@@ -58,7 +59,14 @@ NOTE = ("note: estimate from kT/C and .noise, since ngspice has no periodic nois
         "read from the netlist at codes 8/8 and measured at the corner. Terms: kT/C of the branches (integrated) "
         "and of C13's reset (frozen at the output), the OTAs' phase-e output noise (frozen), their phase-o "
         "noise at X times the branch capacitance (integrated), and C25's X switch opening with kT C25 C13 / "
-        "(C25 + C13) (integrated)")
+        "(C25 + C13), of which the state keeps at most the share SWITCH_SHARE (integrated)")
+
+# The charge that C25's X switch freezes as p1 opens meets its opposite on X again in the next phase e, and
+# the state keeps only what the branches carried off X in phase o: Cb / (C13 (1 + A) + Cb) by the charge
+# equations (noise.switch_share), 0.003 at the OTA's small-signal gain. The probe's case x measured 0.0095 on
+# the extracted int_bp at tt, where the OTA's gain at the end of phase o reads about 210, so the estimate
+# takes a bound that the row probe_switch_share holds on transistors.
+SWITCH_SHARE = 0.05
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TOKEN = re.compile(r"(?:[^\s'\"{]|'[^']*'|\"[^\"]*\"|\{[^}]*\})+")
@@ -393,24 +401,60 @@ def with_capacitors(body, caps):
     return body + "* capacitors read from the netlist\n" + overrides
 
 
+# A differential current into X of each phase-o network; at 1 kHz the ratio of Y to X is the OTA's own gain
+# with its load, well below its dominant pole. The sources carry no DC and make no noise.
+GAIN_BODY = """\
+* OTA gain in phase o, for C25's switch term
+igain_bp_p 0 xp_bp_o dc 0 ac 0.5
+igain_bp_n xn_bp_o 0 dc 0 ac 0.5
+igain_lp_p 0 xp_lp_o dc 0 ac 0.5
+igain_lp_n xn_lp_o 0 dc 0 ac 0.5
+.control
+ac lin 1 1k 1k
+let gain_bp_o = abs((v(yp_bp_o) - v(yn_bp_o)) / (v(xp_bp_o) - v(xn_bp_o)))
+let gain_lp_o = abs((v(yp_lp_o) - v(yn_lp_o)) / (v(xp_lp_o) - v(xn_lp_o)))
+print gain_bp_o gain_lp_o
+.endc
+"""
+
+
+def check_gains(gains):
+    for name in GAIN_FIGURES:
+        if not (name in gains and math.isfinite(gains[name]) and gains[name] > 1):
+            raise ValueError(f"OTA gain {name} is missing or not above 1: {gains.get(name)!r}")
+    return gains
+
+
+def read_ota(folder, header, netlist, caps):
+    """The OTA's noise in the four frozen networks and its gain in both phase-o networks, at the corner."""
+    body = spicerun.bench_body(OTA_BENCH)
+    ratio = corner_ratio(body, read_unit(folder, header, netlist))
+    body = with_capacitors(body, {name: value / ratio for name, value in caps.items()}) + GAIN_BODY
+    output = spicerun.run(folder, "ota_noise", header, netlist, body)
+    return parse_figures(output, OTA_FIGURES), check_gains(parse_figures(output, GAIN_FIGURES))
+
+
 # the estimate
 
 def coefficients(caps):
     return caps["cd_bp"] / caps["c25_bp"], caps["cf1_bp"] / caps["c25_bp"], caps["cf2_lp"] / caps["c25_lp"]
 
 
-def error_transfers(caps):
+def error_transfers(caps, gain_bp):
     """Magnitudes to B, as functions of f / fs, of an error at int_bp's summing nodes in each phase.
 
     Phase o: every branch delivers C times the error into the state. Phase e: the output moves by
-    1 + C13/C25 times the error and is read by the branches that sample it.
+    1 + C13/C25 times the error and is read by the branches that sample it. Case x: a charge moved from X
+    onto C25's X plate as its switch opens, per charge over C25; only noise.switch_share of it stays.
     """
     d, k1, k2 = coefficients(caps)
     from_bp, _ = noise.biquad_transfers(d, k1, k2)
     at_bp, _ = noise.read_transfers(d, k1, k2)
     branches = caps["cin_bp"] + caps["cd_bp"] + caps["cf1_bp"]
+    share = noise.switch_share(branches, caps["c13_bp"], gain_bp)
     return ({"o": lambda x: branches / caps["c25_bp"] * from_bp(x),
-             "e": lambda x: (1 + caps["c13_bp"] / caps["c25_bp"]) * at_bp(x)})
+             "e": lambda x: (1 + caps["c13_bp"] / caps["c25_bp"]) * at_bp(x),
+             "x": lambda x: share * from_bp(x)})
 
 
 def estimate(caps, vn2, temp_c):
@@ -449,9 +493,9 @@ def estimate(caps, vn2, temp_c):
     ota_o_bp = band(vn2["vn2x_bp_o"] * (sum(branches_bp) / c25_bp) ** 2, from_bp)
     ota_o_lp = band(vn2["vn2x_lp_o"] * (sum(branches_lp) / c25_lp) ** 2, from_lp)
 
-    # C25's X switch opening on the closed loop
-    switch = (band(both_sides([noise.series(c25_bp, caps["c13_bp"])], c25_bp, 1), from_bp)
-              + band(both_sides([noise.series(c25_lp, caps["c13_lp"])], c25_lp, 1), from_lp))
+    # C25's X switch opening, of which the state keeps a small share
+    switch = SWITCH_SHARE**2 * (band(both_sides([noise.series(c25_bp, caps["c13_bp"])], c25_bp, 1), from_bp)
+                                + band(both_sides([noise.series(c25_lp, caps["c13_lp"])], c25_lp, 1), from_lp))
 
     total = math.sqrt(ktc + ota_e + ota_o_bp + ota_o_lp + switch)
     return {
@@ -484,10 +528,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     caps, counts = read_capacitors(folder, header, netlist)
-    body = spicerun.bench_body(OTA_BENCH)
-    ratio = corner_ratio(body, read_unit(folder, header, netlist))
-    body = with_capacitors(body, {name: value / ratio for name, value in caps.items()})
-    vn2 = parse_figures(spicerun.run(folder, "ota_noise", header, netlist, body), OTA_FIGURES)
+    vn2, gains = read_ota(folder, header, netlist, caps)
 
     for name, value in estimate(caps, vn2, temp_c).items():
         print(f"{name} = {value:.6g}")
@@ -496,6 +537,8 @@ def main():
         print(f"{name}_units = {counts[name]}")
     for name in OTA_FIGURES:
         print(f"{name} = {vn2[name]:.6g}")
+    for name in GAIN_FIGURES:
+        print(f"{name} = {gains[name]:.6g}")
     print(NOTE)
 
 

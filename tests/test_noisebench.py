@@ -6,12 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isebiq import noise, noisebench, probebench
+from isebiq import noise, noisebench
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 FS = 8e6
 VN2 = {"vn2_bp_e": 8.334244e-09, "vn2_lp_e": 9.409418e-09, "vn2x_bp_o": 6.05865e-09, "vn2x_lp_o": 8.45245e-09}
+GAINS = {"gain_bp_o": 589.3072, "gain_lp_o": 589.3021}
 PF = 1e-12
 
 # the first cut's 8 pF design, and the 1.30 scale in units of 207.6 fF
@@ -192,8 +193,10 @@ def monte_carlo(caps, vn2, term, temp_c=27.0, count=1 << 17):
         into_bp = branches_bp / c25_bp * voltage(vn2["vn2x_bp_o"])
         into_lp = branches_lp / c25_lp * voltage(vn2["vn2x_lp_o"])
     elif term == "switch":
-        into_bp = charge(kt / (1 / c25_bp + 1 / caps["c13_bp"])) / c25_bp
-        into_lp = charge(kt / (1 / c25_lp + 1 / caps["c13_lp"])) / c25_lp
+        # the state keeps the bounded share of the charge frozen as the switch opens
+        stays = noisebench.SWITCH_SHARE
+        into_bp = stays * charge(kt / (1 / c25_bp + 1 / caps["c13_bp"])) / c25_bp
+        into_lp = stays * charge(kt / (1 / c25_lp + 1 / caps["c13_lp"])) / c25_lp
 
     d, k1, k2 = caps["cd_bp"] / c25_bp, caps["cf1_bp"] / c25_bp, caps["cf2_lp"] / c25_lp
     state_bp, state_lp, read_lp = 0.0, 0.0, 0.0
@@ -234,9 +237,18 @@ def test_first_cut_ktc_and_transfers():
     # the first cut at 27 C: kT/C 84.3 uV; int_bp's phase-o error reaches B with gain 7.05 at 510 kHz
     figures = noisebench.estimate(FIRST_CUT, dict.fromkeys(VN2, 0.0), 27.0)
     assert figures["ktc_uv"] == pytest.approx(84.26, abs=0.2)
-    transfers = noisebench.error_transfers(FIRST_CUT)
+    transfers = noisebench.error_transfers(FIRST_CUT, GAINS["gain_bp_o"])
     assert transfers["o"](510e3 / FS) == pytest.approx(7.05, abs=0.01)
     assert transfers["e"](510e3 / FS) == pytest.approx(7.24, abs=0.01)
+
+
+def test_switch_term_takes_the_bounded_share(monkeypatch):
+    # a charge kept whole gave 46.7 uV at ff_hot; the state keeps at most SWITCH_SHARE of it
+    figures = noisebench.estimate(SCALED, VN2, 85.0)
+    assert 0.03 * 46.7 < figures["switch_uv"] < 0.07 * 46.7
+    monkeypatch.setattr(noisebench, "SWITCH_SHARE", 2 * noisebench.SWITCH_SHARE)
+    doubled = noisebench.estimate(SCALED, VN2, 85.0)
+    assert doubled["switch_uv"] == pytest.approx(2 * figures["switch_uv"], rel=1e-9)
 
 
 def test_coefficients_from_capacitors():
@@ -266,6 +278,12 @@ def test_estimate_bad_input_raises(caps, vn2):
         noisebench.estimate(caps, vn2, 27.0)
 
 
+@pytest.mark.parametrize("gains", [dict(GAINS, gain_lp_o=0.5), dict(GAINS, gain_bp_o=float("nan")), {"gain_bp_o": 589.0}])
+def test_bad_gain_raises(gains):
+    with pytest.raises(ValueError):
+        noisebench.check_gains(gains)
+
+
 # the bench as signoff runs it
 
 def fake_ngspice(folder, status):
@@ -274,7 +292,7 @@ def fake_ngspice(folder, status):
     script.write_text(
         f"#!{sys.executable}\n"
         "import sys\n"
-        f"logs = {{'ota_noise.sp': {str(CASES / 'ngspice_ota_noise_x.log')!r},"
+        f"logs = {{'ota_noise.sp': {str(CASES / 'ngspice_ota_noise_gain.log')!r},"
         f" 'mim_cap.sp': {str(CASES / 'ngspice_mim_cap.log')!r},"
         f" 'mim_unit.sp': {str(CASES / 'ngspice_mim_unit.log')!r}}}\n"
         "print(open(logs[sys.argv[-1]]).read())\n"
@@ -304,6 +322,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["cd_bp_pf"]) == pytest.approx((3 * unit + 10 * small) * 1e12, rel=1e-5)
     caps = {name: float(printed[f"{name}_pf"]) * PF for name in noisebench.CAPACITORS}
     assert float(printed["dr_db"]) == pytest.approx(noisebench.estimate(caps, VN2, 85.0)["dr_db"], abs=1e-4)
+    assert float(printed["gain_bp_o"]) == pytest.approx(589.3072)
     assert lines[-1].startswith("note: estimate") and "=" not in lines[-1]
 
     deck = (tmp_path / "run" / "ota_noise.sp").read_text()
@@ -333,91 +352,7 @@ def test_main_needs_its_environment(monkeypatch):
         noisebench.main()
 
 
-# the probe of the noise paths
-
-def test_probe_copy_of_int_bp():
-    cell = probebench.own_cell("int_bp")
-    text = probebench.probed_int_bp(cell, "p2d")
-    cells = noisebench.subcircuits(text)
-    assert list(cells) == ["int_bp_probe"] and cells["int_bp_probe"].ports == cell.ports
-    ota = [noisebench.parse_instance(line) for line in cells["int_bp_probe"].lines if line.startswith("xota")]
-    assert ota[0].nodes[:4] == ("probe_xn", "probe_xp", "bpp", "bpn")
-    sources = [line for line in cells["int_bp_probe"].lines if line.startswith("bprobe")]
-    assert len(sources) == 2 and all("v(p2d)" in line for line in sources)
-    # v(xp) - v(xn) follows the error once the OTA balances its inputs
-    assert sources[0].startswith("bprobe_xp probe_xp xp v = -") and sources[1].startswith("bprobe_xn probe_xn xn v = {")
-    assert "bench probe" in text
-    assert len(cells["int_bp_probe"].lines) == len(cell.lines) + 2
-
-
-def test_probe_needs_one_ota_on_the_summing_nodes():
-    cell = probebench.own_cell("int_bp")
-    swapped = [line.replace("xota xn xp", "xota xn brp") for line in cell.lines]
-    with pytest.raises(ValueError):
-        probebench.probed_int_bp(noisebench.Cell(cell.ports, swapped), "p1d")
-    without = [line for line in cell.lines if not line.startswith("xota")]
-    with pytest.raises(ValueError):
-        probebench.probed_int_bp(noisebench.Cell(cell.ports, without), "p1d")
-
-
-def test_probe_deck_body():
-    deck = (".subckt int_bp a b\nr1 a b 1k\n.ends int_bp\n.subckt int_lp a b\nr1 a b 1k\n.ends int_lp\n"
-            "xdut inp inn bpp bpn clk vdd 0 isebiq\n")
-    body = probebench.probe_body(deck, {"int_bp": None}, "e")
-    assert "xdut inp inn bpp bpn clk vdd 0 isebiq_probe\n" in body
-    assert ".subckt int_bp a b" not in body and ".subckt int_lp a b" in body
-    assert ".subckt isebiq_probe" in body and "v(p1d)" in body and "v(p2d)" not in body
-    assert body.startswith(".param probe_amp=0.01 probe_freq=510000\n")
-    with pytest.raises(ValueError):
-        probebench.probe_body(deck.replace("xdut", "xother"), {}, "o")
-
-
-@pytest.mark.parametrize("ratios, worst", [
-    ([0.9, 1.2], 1.2), ([1.2, 0.9], 1.2), ([0.7, 1.2], 0.7), ([1.2, 0.7], 0.7), ([1.0, 0.5], 0.5), ([2.0, 1.0], 2.0),
-])
-def test_worst_ratio(ratios, worst):
-    assert probebench.worst_ratio(ratios) == worst
-
-
-@pytest.mark.parametrize("ratios", [[], [1.0, 0.0], [1.0, -1.0], [float("nan"), 1.0]])
-def test_worst_ratio_bad_input(ratios):
-    with pytest.raises(ValueError):
-        probebench.worst_ratio(ratios)
-
-
-def write_probe_run(path, gain, frozen=False, stop=12.2e-6):
-    """A wrdata file of B in p1 from the biquad driven by a 510 kHz error from 1 us, junk in p2."""
-    period, step = 125e-9, 0.5e-9
-    d, k1, k2 = noise.D, noise.K1, noise.K2
-    transfer = (noise.read_transfers if frozen else noise.biquad_transfers)(d, k1, k2)[0](510e3 / FS)
-    count = int(stop / period) + 2
-    edges = (np.arange(count) + 0.5) * period + 3e-9
-    error = probebench.AMPLITUDE * gain / transfer * np.sin(2 * np.pi * 510e3 * edges) * (edges > 1e-6)
-    state, lp, b = 0.0, 0.0, np.zeros(count)
-    for n in range(1, count):
-        state += -d * b[n - 1] + k1 * lp + (0 if frozen else error[n])
-        b[n] = state + (error[n] if frozen else 0)
-        lp -= k2 * b[n]
-    time = np.arange(0, stop, step)
-    index, phase = np.divmod(time, period)
-    clock = np.interp(phase, [0, 0.5e-9, period / 2, period / 2 + 0.5e-9, period], [0, 1.8, 1.8, 0, 0])
-    value = np.where((phase >= 3e-9) & (phase < period / 2 + 3e-9), b[index.astype(int)], 0.3)
-    np.savetxt(path, np.column_stack([time, clock, time, 0.9 + value / 2, time, 0.9 - value / 2]))
-
-
-@pytest.mark.parametrize("frozen", [False, True])
-def test_measured_gain_known_answer(tmp_path, frozen):
-    path = tmp_path / "probe.txt"
-    write_probe_run(path, 7.0, frozen)
-    assert probebench.measured_gain(path) == pytest.approx(7.0, rel=0.01)
-
-
-def test_measured_gain_short_run_fails(tmp_path):
-    path = tmp_path / "probe.txt"
-    write_probe_run(path, 7.0, stop=10e-6)
-    with pytest.raises(ValueError):
-        probebench.measured_gain(path)
-
+# OTA deck sizing
 
 def test_corner_ratio_takes_the_deck_tt_sizing():
     body = ".param cap_per_um=20.3f\n"

@@ -218,3 +218,69 @@ Q 5.049 from the model bench at tt. Cause: the defaults were written before the 
 extraction existed. Fix: the package `isebiq_tt` now holds the model bench's own figures at tt (clean-clone
 run at commit 422a8c0), split per integrator, and the self-checking bench rings within 0.002 % of that bench
 with them. The bank law moved into the same package, so the LDI twin no longer carries its own copy.
+
+## Every whole-biquad bench waited 8 us for the common mode
+
+The ring-down, tone, probe and power benches started their stimuli at 8 us, because the outputs began at
+vdd and took that long to settle. ngspice's operating point leaves the summing nodes, C25's plates in p2
+and the CMFB nodes floating, and the gmin path sets them near 0 V. A tt ring-down saving every such node
+showed the outputs at 1.74 V and vcmo pulled up to 1.39 V through the switched capacitors at the start,
+the output common mode within 10 mV of its level only after about 7 us, and vcmo settling last. The fix is
+in the benches, not the macro: benches/harness.spice holds those nodes at their settled tt levels, as
+fractions of vdd, for the operating point only (`.ic` without `uic`). In the same run the common mode then
+starts within 30 mV of its level and is within 6 mV by 1 us, so the stimuli start at 2 us. The ring-down at
+tt reads 492.664 kHz and Q 5.0386 against 492.663 kHz and 5.0385 with the 8 us wait.
+
+A new bench shows that the macro gets there by itself. benches/powerup.sp ramps the supply from 0 V in 1 us
+with every node at 0 V and no preset, and `isebiq/powerup.py` times the common mode of both integrators'
+outputs at both phase ends to within 10 mV of its settled level: 3.56 us at tt and 3.81 us at ss_cold
+(`signoff sim ... powerup`, int_bp extracted). The project row powerup_cm holds it under 10 us at every
+corner. The settled levels match the preset ones within 0.3 mV. They also show int_bp's output common mode
+69 mV under vcmo at the end of p1 and 27 mV under it at the end of p2 at tt, which the repair of int_bp's
+wiring takes up.
+
+## Merged fingers in the extracted int_bp
+
+Every whole-biquad bench simulates int_bp as Magic extracts it, and Magic writes each finger as its own
+device: 292 transistors. `make merged` runs `signoff extract` and then `isebiq/fingers.py`, which merges
+each group of parallel devices (same model, l, finger width, gate and bulk, drain and source on the same two
+nets) into one device with the summed w, nf, ad, as, pd and ps, and no instance m. Shorted dummies, MIM
+units and wiring capacitors are kept as they are. The result, `build/layout/int_bp.merged.spice`, is int_bp's
+`extracted` netlist in both configurations, and signoff's LVS matches it against the schematic. It holds
+103 transistors.
+
+| ring-down at tt, int_bp extracted | transistors | wall time | f0 | Q |
+|---|---|---|---|---|
+| Magic's netlist | 292 | 164 s | 492.664 kHz | 5.0386 |
+| merged netlist | 103 | 105 s | 492.661 kHz | 5.0390 |
+
+The kit bins its models by w/nf only in ngspice's hsa compatibility mode, which signoff sets. Without it a
+merged device falls into a wider bin, and a test device carried 43 % less current. The kit's corner shift
+of the threshold scales with the total w, so at ss and ff the merged 0.15 um switches see about 3 mV less
+shift than their fingers would, and the other devices under 0.6 mV (by hand from the model files, not
+simulated). For the nfet_01v8 groups the mismatch spread comes out 1 to 3 % smaller by the same reading.
+The planted layout fault is still caught, because LVS extracts the GDS itself.
+
+## C25's switch charge recombines, and the noise probe ran on the schematic
+
+The noise bench counted the charge that C25's X switch freezes as p1 opens (kT C25 C13 / (C25 + C13)) as if
+it were a branch charge, 46.7 of 146.3 uV at ff_hot. The switch only moves the charge: q stays on C25's X
+plate and -q on X, and the next phase e joins them again. In phase o, X settles at -q / (C13 (1 + A) + Cb),
+so the branches carry Cb times that away, and the state keeps q Cb / (C13 (1 + A) + Cb) (`noise.switch_share`,
+checked against the charge recursion in `tests/test_noise.py`). That is 0.003 at the OTA's small-signal gain
+of 589.
+
+The probe bench checks the path with a third case: a charge moved from X onto C25's X plate through bench
+capacitors, after p1 falls and before p1d does, read at B with the same forced-response fit. On the
+extracted int_bp at tt, 0.95 % of a charge kept whole reaches the state, three times the charge equations'
+figure. The OTA's gain read as Y over X at the end of phase o in the same run is about 210, not 589, which
+accounts for most of it. So the estimate takes a bound, a share of 0.05, and the project row
+probe_switch_share holds the measured share under it. The term falls to about 2.3 uV at ff_hot.
+
+The probe itself used to be built from spice/int_bp.spice, which has no wire loads. It now puts its gated
+sources at the input pair's gates inside the extraction that the bench's netlist holds, and predicts from
+the extraction's MIM units. The phase-o error reads 1.05 of its prediction (the branch plates' wiring,
+about 215 fF, which the MIM-only prediction leaves out) and the phase-e error 1.00.
+
+The OTA's in-circuit gain of about 210 at the end of int_bp's phase o, against 589 in the frozen network at
+1 kHz, is not explained yet. It was read in one probe run at tt and is left for the repair of int_bp.
