@@ -11,8 +11,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MERGED := build/layout/int_bp.merged.spice
 
-.PHONY: all netlist venv sim trim check test signoff clean layout layout-png crossings
+.PHONY: all netlist venv sim trim check test signoff clean layout layout-png crossings merged
 
 all: netlist
 
@@ -39,13 +40,13 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install -q pytest matplotlib
 
 # whole biquad at typical: ring-down, f0 and Q, a plot
-sim: netlist layout venv
+sim: netlist layout $(MERGED) venv
 	set -o pipefail; signoff sim signoff/isebiq.toml ringdown --corner tt --out build/signoff/sim | tee build/sim.log
 	$(PYTHON) -m isebiq.plot "$$(find build/signoff/sim -name ringdown.txt -print -quit)" build/ringdown.png
 	@grep '^ringdown tt:' build/sim.log
 
 # tester's trim at typical: estimate, code choice, confirmation
-trim: netlist layout
+trim: netlist layout $(MERGED)
 	signoff sim signoff/isebiq.toml trim --corner tt --out build/signoff/trim
 
 # drawn int_bp: batch Magic writes its GDS and cells into build/layout; GDS and .mag are never committed
@@ -58,6 +59,14 @@ build/layout/int_bp.gds: layout/int_bp.tcl
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int_bp.tcl > int_bp.log 2>&1 < /dev/null
 	@if grep -q '^Error' $(@D)/int_bp.log || [ ! -s $@ ]; then tail -5 $(@D)/int_bp.log; rm -f $@; exit 1; fi
+
+# int_bp as Magic extracts it with its parallel fingers merged, which every bench simulates (the
+# configurations' `extracted`). signoff extract fails when the layout does not match the schematic.
+merged: $(MERGED)
+
+$(MERGED): build/layout/int_bp.gds $(NETLISTS) spice/int_bp.spice isebiq/fingers.py
+	signoff extract signoff/int_bp.toml int_bp
+	python3 -m isebiq.fingers build/extracted/int_bp.spice $@
 
 layout-png: build/layout/int_bp.gds
 	$${PYTHON_EXE:-$(PYTHON)} layout/png.py $< build/layout/int_bp.png
@@ -78,7 +87,7 @@ crossings: $(CROSS_RUNS)
 	  for run in $(CROSS_RUNS); do tail -n +3 $${run%.log}/spec/table.md || exit 1; done; } > doc/crossings.md
 
 # A missed row still writes its table; a run that writes none fails the target above.
-build/crossings/%.log: netlist layout
+build/crossings/%.log: netlist layout $(MERGED)
 	@mkdir -p $(@D)
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1
 
@@ -95,9 +104,28 @@ response: $(RESPONSE_RUNS) venv
 	$(PYTHON) -m isebiq.response table --command "$(RESPONSE_SIM)" doc/response.md doc/response.png \
 	  $(foreach khz,$(RESPONSE_KHZ),$(khz)=build/response/$(khz))
 
-build/response/%.log: netlist layout
+build/response/%.log: netlist layout $(MERGED)
 	@mkdir -p $(@D)
 	-$(RESPONSE_SIM) --at ftone=$*e3 -j 1 --out build/response/$* > $@ 2>&1
+
+# HD3 against output swing at tt and ss_hot, the tone bench at six drives from about 0.5 to 2 Vpp at B on the
+# extracted int_bp (not in CI): make -j2 hd3-swing. VAMP is the drive a side in V; 0.238 is the bench's own.
+# doc/hd3_swing.md lists every run, failures included; the target fails once it is written if a run failed.
+HD3_SWING_VAMP := 0.116 0.174 0.238 0.29 0.348 0.464
+HD3_SWING_CORNERS := tt ss_hot
+HD3_SWING_POINTS := $(foreach c,$(HD3_SWING_CORNERS),$(foreach v,$(HD3_SWING_VAMP),$(c)@$(v)))
+HD3_SWING_SIM := signoff sim benches/extra.toml tone
+
+.PHONY: hd3-swing
+
+hd3-swing: $(HD3_SWING_POINTS:%=build/hd3_swing/%.log) venv
+	$(PYTHON) -m isebiq.tonebench table --command "$(HD3_SWING_SIM)" doc/hd3_swing.md doc/hd3_swing.png \
+	  $(foreach p,$(HD3_SWING_POINTS),$(subst @,:,$(p))=build/hd3_swing/$(p))
+
+build/hd3_swing/%.log: netlist layout $(MERGED)
+	@mkdir -p $(@D)
+	-$(HD3_SWING_SIM) --corner $(firstword $(subst @, ,$*)) --at vamp=$(lastword $(subst @, ,$*)) -j 1 \
+	  --out build/hd3_swing/$* > $@ 2>&1
 
 # Tester's trim on 20 mismatch samples at tt, extracted int_bp (not in CI). --seed 0 draws signoff's seeds 1 to
 # 20 (the first five are q_trim_mc's), and the table checks that exactly these ran. signoff also trims once
@@ -106,7 +134,7 @@ SPREAD_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 SPREAD_CORES ?= 4
 SPREAD_SIM := signoff sim benches/extra.toml trim --corner tt --samples $(words $(SPREAD_SEEDS)) --seed 0
 
-trim-spread: netlist layout venv
+trim-spread: netlist layout $(MERGED) venv
 	-$(SPREAD_SIM) -j $(SPREAD_CORES) --out build/spread > build/spread.log 2>&1
 	$(PYTHON) -m isebiq.spread --seeds "$(SPREAD_SEEDS)" --command "$(SPREAD_SIM)" --log build/spread.log \
 	  build/spread doc/trim_spread.md doc/trim_spread.png
@@ -130,7 +158,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, one after the other so that each has the cores
-signoff: netlist layout
+signoff: netlist layout $(MERGED)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/isebiq.toml

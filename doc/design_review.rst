@@ -214,3 +214,81 @@ more for faults between its parts (P1 to P4).
      - serious
      - The Hann window of N2 instead.
      - as N2
+
+Review of the drawn int_bp
+--------------------------
+
+The landed macro with int_bp drawn was run in CI on a clean clone and read as a designer would: the
+circuit with operating points at five corners, the layout (script, extraction, GDS), and the measurements
+with the model. The rows below are the findings closed so far. The layout's supplies, line order and X
+paths (L1 to L3, Q2), the input common mode, bias and size-reason repairs (F1 to F4), the macro's layout
+plan (Q3, Q4) and the schematics' drawing (S1) are still open and are not covered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - A clean-clone CI took 3,151 s on 8 cores and 19,397 CPU-seconds, which a 2-core machine cannot
+       finish inside CI's 120 minutes.
+     - serious
+     - The extraction's parallel fingers merged, the common mode preset by initial conditions with stimuli
+       from 2 us, one clocked run for the tone, settling and headroom, and each step ceiling set from a
+       run at half the step.
+     - the README's CI time in wall and user time, with its table of bench, runs and CPU-minutes
+   * - Q1
+     - The levers in the plan could not reach its budget, and sharing results between benches is ruled out.
+     - serious
+     - The finger merge was measured first (292 transistors into 103; the tt ring-down in 105 s against
+       164 s, f0 within 0.001 %). No bench shares results, and no row, corner or sample was dropped.
+     - ``tests/test_fingers.py``; lvs:int_bp matches the merged netlist; ``doc/design_notes.md``
+   * - L4
+     - Magic extracts about 9.5 fF between the plates of each MIM unit, which the kit's model already
+       holds, so every unit reads about 4.6 % high in extracted runs.
+     - minor
+     - No design change: ratios of units are unchanged and kT/C reads about 0.1 dB optimistic.
+     - reading
+   * - M1
+     - The noise probe was labelled extracted but was built from spice/int_bp.spice, and predicted from
+       the same schematic.
+     - minor
+     - The probe adds its sources at the input pair's gates inside the netlist's extracted int_bp and
+       predicts from the extraction's MIM units; a netlist without exactly one pair a side fails.
+     - row noise_probe; ``tests/test_probebench.py``
+   * - M2
+     - HD3 was measured at 1.28 to 1.30 Vpp, and hd3_swing had no maximum.
+     - minor
+     - The tone drives B to 1.00 to 1.05 Vpp (locked hd3_swing); HD3 against swing from 0.5 to 2 Vpp at
+       tt and ss_hot comes from ``make hd3-swing``, outside CI.
+     - row hd3_swing at five corners; ``doc/hd3_swing.md``
+   * - M3
+     - settle.py took int_bp's Vdsat from int_lp's twin devices, in the opposite phase and at another
+       common mode.
+     - minor
+     - Each current source's Vdsat comes from an operating-point run of the OTA at the corner and bias,
+       and its node voltages by net name from the clocked run.
+     - row ota_headroom; ``tests/test_settle.py``, ``tests/test_tonebench.py``
+   * - M4
+     - tests/test_ota_benches.py skipped its tests when ngspice was missing.
+     - serious (rule)
+     - The skip marker is gone; a missing ngspice fails.
+     - pytest
+   * - M5
+     - C25's X-switch charge was counted as a branch charge, 46.7 of 146.3 uV at ff_hot, where most of it
+       recombines.
+     - minor
+     - A third probe case moves a charge from X onto C25's X plate as p1 opens and reads the share that
+       stays (0.0094 at tt). The estimate takes a share of 0.05, which a project row holds.
+     - row probe_switch_share; ``tests/test_noise.py`` (charge recursion); ``tests/test_noisebench.py``
+   * - Q5
+     - Headroom could not be read once both OTAs are extracted, because extracted devices are renumbered
+       and merged fingers rename them again.
+     - serious
+     - As M3: saturation voltages from the OTA's own operating point, node voltages by net name, under
+       either a schematic's or an extraction's naming.
+     - row ota_headroom; ``tests/test_settle.py``

@@ -10,18 +10,22 @@ from isebiq import ringdown, sampling, tone
 
 FS = 8e6
 
-# burst from 8.09 to 12.1 us, then 10 us of ring
-RING_START = 12.2e-6
+# burst from 2.09 to 6.1 us, then 10 us of ring
+RING_START = 6.2e-6
 RING_SAMPLES = 80
 
-# ramp from 8 us, capture 16 us later: 4 cycles of 500 kHz
-TONE_START = 24.0e-6
+# The tone bench's every figure is read over this capture: 16 us after the ramp that starts at the deck's
+# tstim (2 us), 4 cycles of 500 kHz
+TONE_START = 18.0e-6
 TONE_SAMPLES = 64
 
 
 def bp_samples(path):
     """Differential B at every falling edge of the clk pin, where the output is valid."""
-    data = sampling.read_columns(path, ["time", "clk", "bpp", "bpn"])
+    return edge_samples(sampling.read_columns(path, ["time", "clk", "bpp", "bpn"]), path)
+
+
+def edge_samples(data, path):
     clock = data["clk"]
     threshold = 0.5 * (clock.min() + clock.max())
     if clock.max() - clock.min() < 0.5:
@@ -48,13 +52,22 @@ def ringdown_figures(path):
 
 
 def tone_figures(path):
-    edges, values = bp_samples(path)
+    """HD3 and swing of B, and the gain from the macro's inputs to B, over the capture."""
+    data = sampling.read_columns(path, ["time", "clk", "bpp", "bpn", "inp", "inn"])
+    edges, values = edge_samples(data, path)
+    stimulus = sampling.sample_at(data["time"], data["inp"] - data["inn"], edges)
     _, capture = window(edges, values, TONE_START, TONE_SAMPLES)
+    _, stimulus = window(edges, stimulus, TONE_START, TONE_SAMPLES)
     hd3_dbc, vout_vpp = tone.hd3(capture, cycles=4)
-    return {"hd3_dbc": hd3_dbc, "vout_vpp": vout_vpp}
+    return {"hd3_dbc": hd3_dbc, "vout_vpp": vout_vpp, "gain_db": tone.gain_db(capture, stimulus, cycles=4)}
 
 
-BENCHES = {"ringdown": (ringdown_figures, "ringdown.txt"), "tone": (tone_figures, "tone.txt")}
+def capture_span():
+    """First and last instant of the tone capture (s)."""
+    return TONE_START, TONE_START + TONE_SAMPLES / FS
+
+
+BENCHES = {"ringdown": (ringdown_figures, "ringdown.txt")}
 
 
 def main(argv):

@@ -25,7 +25,9 @@ OUTPUT_RESIDUAL = 0.02
 
 POST_FIGURES = ("fit_khz", "gain_db", "phase_deg", "vin_vpp", "vout_vpp")
 RUN_FREQUENCY = re.compile(r"(?m)^\s*ftone_hz\s*=\s*(\S+)")
-EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by (\w+)")
+EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by (\w+(?: project)?)")
+# signoff says "the project" for a configuration's own extracted netlist, which is Magic's with merged fingers
+EXTRACTORS = {"the project": "Magic with its parallel fingers merged"}
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 
 
@@ -113,7 +115,7 @@ def netlists(path):
     plain = [name for name in dict.fromkeys(SUBCKT.findall(text)) if name not in extracted]
     if not extracted and not plain:
         raise ValueError(f"{path} defines no cell")
-    drawn = _series([f"{name} as extracted by {tool}" for name, tool in extracted.items()])
+    drawn = _series([f"{name} as extracted by {EXTRACTORS.get(tool, tool)}" for name, tool in extracted.items()])
     schematic = f"{_series(plain)} from {'its schematic' if len(plain) == 1 else 'their schematics'}" if plain else ""
     return ", with ".join(part for part in (drawn, schematic) if part)
 

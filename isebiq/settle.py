@@ -1,7 +1,5 @@
-"""Settling and current-source headroom of both OTAs at the phase ends of a clocked run."""
+"""Settling, current-source headroom and output common mode of both OTAs at the phase ends of the tone run."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -21,18 +19,18 @@ STEP_SHARE = 0.2
 
 CLOCKS = ("xdut.p1", "xdut.p2")
 OUTPUTS = {"int_bp": ("bpp", "bpn"), "int_lp": ("xdut.lpp", "xdut.lpn")}
-# node prefixes: int_bp is simulated from its flat extraction, where xota/tail is named xota_tail
-INSTANCES = {"int_bp": "xdut.xbp.xota_", "int_lp": "xdut.xlp.xota."}
+INSTANCES = {"int_bp": "xdut.xbp.xota", "int_lp": "xdut.xlp.xota"}
+NODES = ("tail", "topp", "topn", "foldp", "foldn", "sp", "sn")
 
-# current source: (upper node, lower node, saturation voltage column); vdd and 0 are the rails
+# current source: upper and lower node; vdd and 0 are the rails
 SOURCES = {
-    "M1": ("vdd", "tail", "vdsat_m1"),
-    "M4": ("vdd", "topp", "vdsat_m4"),
-    "M10": ("vdd", "topn", "vdsat_m10"),
-    "M7": ("foldp", "sp", "vdsat_m7"),
-    "M13": ("foldn", "sn", "vdsat_m13"),
-    "M8": ("foldp", "0", "vdsat_m8"),
-    "M14": ("foldn", "0", "vdsat_m14"),
+    "M1": ("vdd", "tail"),
+    "M4": ("vdd", "topp"),
+    "M10": ("vdd", "topn"),
+    "M7": ("foldp", "sp"),
+    "M13": ("foldn", "sn"),
+    "M8": ("foldp", "0"),
+    "M14": ("foldn", "0"),
 }
 
 
@@ -63,6 +61,14 @@ def phase_windows(time, clock, vdd):
     return windows
 
 
+def inside(windows, first, last):
+    """The phases that lie wholly between first and last."""
+    chosen = [(start, end) for start, end in windows if start >= first and end <= last]
+    if len(chosen) < 2:
+        raise ValueError(f"only {len(chosen)} complete phases between {first * 1e6:.3f} and {last * 1e6:.3f} us")
+    return chosen
+
+
 def settle_errors(time, output, windows, tail=TAIL):
     """Step of each phase (start to end) and the change over its last tail seconds."""
     starts = np.array([start for start, _ in windows])
@@ -88,18 +94,44 @@ def settle_pct(step, change, share=STEP_SHARE):
     return float(100 * np.max(change[judged] / step[judged]))
 
 
-def margins(columns, instance):
-    """Vds - Vdsat of every current source of one OTA, as waveforms, from the saturation columns given."""
-    result = {}
-    for device, (upper, lower, vdsat) in SOURCES.items():
-        def node(name):
-            if name == "0":
-                return 0.0
-            if name == "vdd":
-                return columns["vdd"]
-            return columns[f"{instance}{name}"]
-        result[device] = node(upper) - node(lower) - np.abs(columns[vdsat])
-    return result
+def header(path):
+    """Vector names of a wrdata file written with wr_vecnames, v(...) taken off."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    with path.open() as text:
+        words = text.readline().split()
+    names = [word[2:-1] if word.lower().startswith("v(") and word.endswith(")") else word for word in words]
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: no header of vector names")
+    return names
+
+
+def node_names(names, instance):
+    """Column of each OTA node: instance_node where the cell was extracted, instance.node on its schematic."""
+    found = {}
+    for node in NODES:
+        present = [name for name in (f"{instance}_{node}", f"{instance}.{node}") if name in names]
+        if len(present) != 1:
+            said = "neither" if not present else "both"
+            raise ValueError(f"{said} of {instance}_{node} and {instance}.{node} in the record")
+        found[node] = present[0]
+    return found
+
+
+def margins(columns, nodes, vdsat):
+    """Vds - Vdsat of every current source of one OTA, as waveforms."""
+    def voltage(node):
+        if node == "0":
+            return 0.0
+        if node == "vdd":
+            return columns["vdd"]
+        return columns[nodes[node]]
+
+    missing = sorted(set(SOURCES) - set(vdsat))
+    if missing:
+        raise ValueError(f"no saturation voltage for {', '.join(missing)}")
+    return {device: voltage(upper) - voltage(lower) - vdsat[device] for device, (upper, lower) in SOURCES.items()}
 
 
 def least_margin(time, margin_waves, ends):
@@ -115,22 +147,25 @@ def least_margin(time, margin_waves, ends):
     return worst
 
 
-def column_names():
-    names = ["time", *CLOCKS, "vdd"]
-    for outp, outn in OUTPUTS.values():
-        names += [outp, outn]
-    for instance in INSTANCES.values():
-        names += [f"{instance}{node}" for node in ("tail", "topp", "topn", "foldp", "foldn", "sp", "sn")]
-    names += sorted({vdsat for _, _, vdsat in SOURCES.values()})
-    return names
+def common_mode(time, outp, outn, ends):
+    """Mean of (outp + outn) / 2 at the given phase ends."""
+    if len(ends) == 0:
+        raise ValueError("no phase ends to read the common mode at")
+    return float(np.mean(np.interp(ends, time, (np.asarray(outp) + np.asarray(outn)) / 2)))
 
 
-def figures(path):
-    columns = read_columns(path, column_names())
+def figures(path, vdsat, first, last):
+    """Figures of the phases between first and last (s), and where the least headroom is."""
+    names = header(path)
+    nodes = {ota: node_names(names, instance) for ota, instance in INSTANCES.items()}
+    wanted = ["time", *CLOCKS, "vdd", *(name for pair in OUTPUTS.values() for name in pair)]
+    wanted += [name for found in nodes.values() for name in found.values()]
+    columns = read_columns(path, wanted)
     time = columns["time"]
     vdd = float(np.median(columns["vdd"]))
-    windows = {clock: phase_windows(time, columns[clock], vdd) for clock in CLOCKS}
-    ends = np.array(sorted(end for clock in CLOCKS for _, end in windows[clock]))
+    windows = {clock: inside(phase_windows(time, columns[clock], vdd), first, last) for clock in CLOCKS}
+    ends = {clock: np.array([end for _, end in windows[clock]]) for clock in CLOCKS}
+    every_end = np.sort(np.concatenate(list(ends.values())))
 
     result = {}
     notes = []
@@ -142,34 +177,15 @@ def figures(path):
             worst = max(worst, settle_pct(step, change))
         result[f"settle_{ota[4:]}_pct"] = worst
 
-        value, device, when = least_margin(time, margins(columns, INSTANCES[ota]), ends)
+        value, device, when = least_margin(time, margins(columns, nodes[ota], vdsat), every_end)
         result[f"headroom_{ota[4:]}_mv"] = 1e3 * value
-        notes.append((value, f"{ota} {device} at {when * 1e6:.3f} us"))
-
-    # B is valid at the end of p1
-    bp_ends = np.array([end for _, end in windows["xdut.p1"]])
-    bp = np.interp(bp_ends, time, columns["bpp"] - columns["bpn"])
+        notes.append((value, f"{ota} {device} at {when * 1e6:.4f} us"))
     result["settle_pct"] = max(result["settle_bp_pct"], result["settle_lp_pct"])
     result["headroom_mv"] = min(result["headroom_bp_mv"], result["headroom_lp_mv"])
-    result["vout_vpp"] = float(bp.max() - bp.min())
-    result["phases"] = float(sum(len(w) for w in windows.values()))
+
+    # int_bp's output common mode at each phase's end
+    outp, outn = OUTPUTS["int_bp"]
+    result["cm_p1_v"] = common_mode(time, columns[outp], columns[outn], ends["xdut.p1"])
+    result["cm_p2_v"] = common_mode(time, columns[outp], columns[outn], ends["xdut.p2"])
+    result["cm_step_mv"] = 1e3 * abs(result["cm_p2_v"] - result["cm_p1_v"])
     return result, min(notes)[1]
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    result, where = figures(Path(folder) / "ota_settle.txt")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"least headroom: {where}")
-    print("note: int_bp's saturation voltages are those of its twin devices in int_lp")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, OSError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)

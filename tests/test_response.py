@@ -245,6 +245,13 @@ def test_netlists_of_a_run():
     assert response.netlists(CASES / "spread_cells.spice") == expected
 
 
+def test_netlists_of_a_run_with_merged_fingers(tmp_path):
+    text = (CASES / "spread_cells.spice").read_text().replace("extracted by Magic", "extracted by the project")
+    (tmp_path / "cells.spice").write_text(text)
+    expected = "int_bp as extracted by Magic with its parallel fingers merged, with clkgen and ota_fc from their schematics"
+    assert response.netlists(tmp_path / "cells.spice") == expected
+
+
 def test_run_without_cells_fails(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench response\n")
     with pytest.raises(ValueError):

@@ -89,7 +89,7 @@ def test_plot_from_a_run(tmp_path):
 
 
 def test_capture_window_is_the_tone_window():
-    assert benchpost.TONE_START == pytest.approx(24e-6)
+    assert benchpost.TONE_START == pytest.approx(18e-6)
     assert benchpost.TONE_SAMPLES == 64
 
 

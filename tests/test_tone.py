@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from isebiq.noise import D, K1, K2
-from isebiq.tone import hd3
+from isebiq.tone import fundamental, gain_db, hd3
 
 FS, F = 8e6, 500e3
 G = 0.07408
@@ -93,3 +93,23 @@ def test_cubic_known_value():
 def test_bad_capture_raises(samples):
     with pytest.raises(ValueError):
         hd3(samples)
+
+
+def test_fundamental_known_amplitude():
+    assert fundamental(tone(-70.0, amplitude=0.37)) == pytest.approx(0.37, rel=1e-6)
+
+
+def test_known_gain_with_harmonic():
+    # B at twice the input and 90 degrees late, with its own -65 dBc third: +6.02 dB, the harmonic ignored
+    t = np.arange(64) / FS
+    stimulus = 0.25 * np.sin(2 * np.pi * F * t)
+    output = 0.9 + 0.5 * np.sin(2 * np.pi * F * t - np.pi / 2) + 0.5 * 10 ** (-65 / 20) * np.sin(6 * np.pi * F * t)
+    assert gain_db(output, stimulus) == pytest.approx(20 * np.log10(2), abs=1e-6)
+    assert gain_db(stimulus, output) == pytest.approx(-20 * np.log10(2), abs=1e-6)
+    assert hd3(output)[0] == pytest.approx(-65.0, abs=0.01)
+
+
+@pytest.mark.parametrize("stimulus", [np.full(64, 0.9), tone(-60, count=63), np.append(tone(-60, count=63), np.nan)])
+def test_gain_without_a_good_stimulus_fails(stimulus):
+    with pytest.raises(ValueError):
+        gain_db(tone(-70.0), stimulus)
