@@ -5,9 +5,10 @@ isebiq 500 kHz tone, whole biquad on transistors: HD3, gain, OTA settling and he
 
 * The tone starts at tstim, once the outputs' common mode has settled, and is ramped in over 4 us. 0.238 V
 * a side gives about 1.025 Vpp differential at B, where the biquad's gain is 0.65 dB.
-* tmax is the step ceiling. Against 0.5 ns, 1 ns moved no figure by a tenth of its margin at tt or ss_hot;
-* 2 ns moved settle_pct at tt from 0.011 to 0.024 %, more than a tenth of its margin to 0.1 %.
-.param tstim=2u vamp=0.238 tmax=1n
+* tmax is the step ceiling. Against 0.25 ns, 0.5 ns moved settle_pct from 0.0035 to 0.0073 % at tt and from
+* 0.0647 to 0.0648 % at ss_hot, and HD3 by 0.4 dB, each under a tenth of its margin. 1 ns read settle_pct
+* 0.0235 % at tt, more than a tenth of its margin to 0.1 % away from the 0.5 ns figure.
+.param tstim=2u vamp=0.238 tmax=0.5n
 .csparam tstim={tstim}
 .csparam tmax={tmax}
 btp inps vcmin v = {vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))

@@ -87,7 +87,7 @@ def test_tone_without_input_fails(tmp_path):
 
 
 def test_tone_window_starts_after_settling(tmp_path):
-    # the capture must begin 16 us after the ramp that starts at 8 us, not earlier
+    # the capture must begin 16 us after the ramp that starts at 2 us, not earlier
     first = int(np.ceil(benchpost.TONE_START / PERIOD))
     assert benchpost.TONE_START == pytest.approx(18e-6)
 

@@ -109,13 +109,15 @@ what bpp/bpn carry in p2.
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: the whole biquad on transistors at typical, one ring-down at codes 8/8, prints f0 and Q, writes `build/ringdown.png` |
+| `make sim` | the main job: the whole biquad on transistors at typical, one ring-down at codes 8/8, prints f0 and Q, writes `build/ringdown.png` (about 100 s once built) |
 | `make check` | the tests: netlists from the schematics, the measurement tests, then `signoff run` on `signoff/isebiq.toml` and `signoff/int_bp.toml` at every corner |
 | `make trim` | the tester's trim at typical, as the trim bench runs it |
 | `make layout` | draws int_bp in batch Magic into `build/layout/` (`make layout-png` for its picture) |
+| `make merged` | extracts the drawn int_bp and merges its parallel fingers into `build/layout/int_bp.merged.spice`, the netlist that every bench simulates |
 | `make test` | the measurement and model tests alone (pytest, with Icarus and Verilator for the model) |
 | `make crossings` | each block's shortest bench at the range crossings that the corners leave out, into `doc/crossings.md` (not in CI) |
 | `make response` | the magnitude response at tt, one transistor tone run a frequency from 400 to 600 kHz, into `doc/response.md` and `doc/response.png` (not in CI) |
+| `make hd3-swing` | HD3 against output swing from 0.5 to 2 Vpp at tt and ss_hot, six tone runs a corner, into `doc/hd3_swing.md` and `doc/hd3_swing.png` (not in CI) |
 | `make trim-spread` | the tester's trim on 20 fixed-seed mismatch samples at tt, into `doc/trim_spread.md` and `doc/trim_spread.png` (not in CI) |
 | `make timing` | the output's valid window at every corner and the HD3 spectrum at tt, read from a finished `signoff run` (not in CI) |
 

@@ -97,7 +97,7 @@ vvp -n build/tb_isebiq.vvp
 ```
 
 It drives the same burst as `benches/ringdown.sp` (two cycles of a 500 kHz square wave, 0.7 V
-differential peak, edges inside p2) and fits f0 and Q to 80 samples of the ring from 12.2 us, as the
+differential peak, edges inside p2) and fits f0 and Q to 80 samples of the ring from 6.2 us, as the
 transistor bench does. At A = 1e9 both models give the pole equation's 495.009 kHz and Q 5.0470 within
 0.1 %, and every sample follows the difference equations above within 3e-8 of the peak, in a single
 macro and in the second of two in cascade. The trims move f0 by +9.24 % at fcode 0 and -6.41 % at 15,
