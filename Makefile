@@ -61,11 +61,12 @@ build/layout/int_bp.gds: layout/int_bp.tcl
 	@if grep -q '^Error' $(@D)/int_bp.log || [ ! -s $@ ]; then tail -5 $(@D)/int_bp.log; rm -f $@; exit 1; fi
 
 # int_bp as Magic extracts it with its parallel fingers merged, which every bench simulates (the
-# configurations' `extracted`). signoff extract fails when the layout does not match the schematic.
+# configurations' `extracted`). The extraction runs with that key empty, since its file does not exist yet,
+# and fails when the layout does not match the schematic.
 merged: $(MERGED)
 
 $(MERGED): build/layout/int_bp.gds $(NETLISTS) spice/int_bp.spice isebiq/fingers.py
-	signoff extract signoff/int_bp.toml int_bp
+	signoff extract -D merged= signoff/int_bp.toml int_bp
 	python3 -m isebiq.fingers build/extracted/int_bp.spice $@
 
 layout-png: build/layout/int_bp.gds

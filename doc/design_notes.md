@@ -284,3 +284,39 @@ about 215 fF, which the MIM-only prediction leaves out) and the phase-e error 1.
 
 The OTA's in-circuit gain of about 210 at the end of int_bp's phase o, against 589 in the frozen network at
 1 kHz, is not explained yet. It was read in one probe run at tt and is left for the repair of int_bp.
+
+## Two clocked benches ran the same circuit
+
+The tone bench (HD3 at a 1 ns step over 32 us) and the ota_settle bench (settling and headroom at 0.25 ns
+over 22 us) simulated the same macro with nearly the same tone, about a third of CI between them. They
+are now one command bench, `tone` (`isebiq/tonebench.py`): an operating point of the OTA with bias_gen and
+cm_ref at the corner, then one clocked run that gives HD3, the output swing, the gain at 500 kHz, both
+OTAs' settling, the current sources' headroom and int_bp's output common mode at each phase end, all over
+the same 64-sample capture. The drive went from 0.3 to 0.238 V a side, so B swings 1.017 to 1.032 Vpp
+(tt, ss_hot, ss_cold and ff_cold runs), inside the locked 1.00 to 1.05 Vpp, where the old tone read 1.28
+to 1.30 Vpp.
+
+The headroom used to take int_bp's saturation voltages from int_lp's twin devices, in the opposite phase.
+It now takes every current source's Vdsat from the OTA's own operating point at the corner (`benches/ota_op.sp`,
+inputs at vcmi, outputs held at vcmo, a bench servo on cmfb), and the node voltages by net name from the
+clocked run, under a schematic's name (xota.tail) or an extraction's (xota_tail). In ota_fc, M7 and M13
+are the degenerated fold sinks and M8 and M14 the CMFB sinks; the cascodes M5, M6, M11 and M12 are not
+judged, as before. The Vdsat is the operating point's, not each phase end's, which matters most for M8 and
+M14, whose gate follows cmfb. The least margin reads 95.25 mV at tt against 95.5 mV from the old bench,
+and 57.47 mV at ss_cold against 57.7 mV.
+
+The step ceiling came from runs at half the step. With the stimulus at 8 us, 1 ns held every figure
+within a tenth of its margin against 0.5 ns. With the stimulus moved to 2 us, 1 ns read settle_pct
+0.0235 % at tt against 0.0073 % at 0.5 ns, more than a tenth of the margin to 0.1 %, while 0.5 ns against
+0.25 ns moved it from 0.0073 to 0.0035 % at tt and from 0.0648 to 0.0647 % at ss_hot. The bench runs at
+0.5 ns (tone bench, int_bp extracted, `signoff sim ... tone --at tmax=...`).
+
+## Step ceilings of the other whole-biquad benches
+
+Each step ceiling was set as the coarsest that moves its figures by less than a tenth of their margins,
+shown by a run at half the step, at tt with int_bp extracted. The ring-down (and with it the trim and the
+model bench) went from 10 to 20 ns: f0 moved 0.003 % and Q 0.05 %, and 40 ns ran no faster (130 s against
+124 s), because the solver's own error control sets the step there. The power bench went from 1 to 20 ns
+(0.0002 mW against 10 ns), the power-up bench runs at 20 ns (t_cm_us within 1 ns of the 10 ns run), and
+the probe at 20 ns (the phase-o and phase-e gains within 0.1 % of the 10 ns run, the charge case's share
+0.0094 against 0.0092).
