@@ -320,3 +320,22 @@ model bench) went from 10 to 20 ns: f0 moved 0.003 % and Q 0.05 %, and 40 ns ran
 (0.0002 mW against 10 ns), the power-up bench runs at 20 ns (t_cm_us within 1 ns of the 10 ns run), and
 the probe at 20 ns (the phase-o and phase-e gains within 0.1 % of the 10 ns run, the charge case's share
 0.0094 against 0.0092).
+
+## CI took 53 minutes and 323 CPU-minutes
+
+With int_bp drawn, a clean-clone CI took 3,151 s and 19,397 CPU-seconds on 8 cores, past the 30-minute aim
+and more than a 2-core machine can finish in CI's 120 minutes. The trims (30 ring-downs at about 5.2
+CPU-minutes each) took about half, the settling bench (0.25 ns steps over 22 us) a fifth and the tone
+(1 ns over 32 us) a sixth, and every whole-biquad run spent 8 us waiting for the common mode. Four changes,
+each measured at tt with int_bp extracted and described in the entries above:
+
+| lever | measured |
+|---|---|
+| parallel fingers merged in int_bp's extraction | ring-down 105 s against 164 s, f0 and Q within 0.01 % |
+| common mode preset by initial conditions, stimuli from 2 us | ring-down 16.4 us instead of 22.4 us of simulated time, probe 6.2 instead of 12.2 us, tone 26.2 instead of 32.2 us, power 3 instead of 5 us |
+| ring-down step ceiling 20 ns instead of 10 ns | 124 s against 185 s (unmerged netlist) |
+| one clocked run at 0.5 ns for the tone, settling and headroom rows | 5.7 CPU-minutes a corner |
+
+The clean-clone CI at commit 129b777 then took 1,199 s and 7,279 CPU-seconds (121 CPU-minutes), with every
+row, corner and mismatch sample of the earlier run. The README keeps the table of bench, runs and
+CPU-minutes.
