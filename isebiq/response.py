@@ -124,31 +124,43 @@ def _series(words):
     return " and ".join(filter(None, [", ".join(words[:-1]), *words[-1:]]))
 
 
-def read_run(khz, folder):
-    """One row of the table: the run's figures, or the reason it has none."""
+def read_point(row, folder, bench, log_name, names, check):
+    """Fill row from the one run folder of a sweep point, or with the reason it has none.
+
+    check(point, row) gives a fault for a run that read cleanly but ran at the wrong point, or "".
+    """
     folder = Path(folder)
-    row = {"khz": khz, "run": str(folder), "fault": "", "netlists": ""}
-    points = sorted((folder / "spec" / "response").glob("*/"))
+    points = sorted((folder / "spec" / bench).glob("*/"))
     if len(points) == 1:
         row["run"] = str(points[0])
         try:
             row["netlists"] = netlists(points[0] / "cells.spice")
-            row.update(noisebench.parse_figures((points[0] / "post.log").read_text(), POST_FIGURES))
-            if abs(row["fit_khz"] - khz) > 1e-6 * khz:
-                row["fault"] = f"ran at {row['fit_khz']:g} kHz, not {khz:g} kHz"
+            row.update(noisebench.parse_figures((points[0] / log_name).read_text(), names))
+            row["fault"] = check(points[0], row)
             return row
         except (OSError, ValueError) as error:
             row["fault"] = str(error)
     else:
-        row["fault"] = f"{len(points)} run folders under {folder}/spec/response, 1 expected"
+        row["fault"] = f"{len(points)} run folders under {folder}/spec/{bench}, 1 expected"
 
     # signoff's own line for the run says why it failed
     log = folder.with_name(folder.name + ".log")
     said = log.read_text(errors="replace") if log.is_file() else ""
-    lines = [line for line in said.splitlines() if line.startswith("response ")]
+    lines = [line for line in said.splitlines() if line.startswith(f"{bench} ")]
     if lines:
         row["fault"] = lines[0]
     return row
+
+
+def read_run(khz, folder):
+    """One row of the table: the run's figures, or the reason it has none."""
+    def check(point, row):
+        if abs(row["fit_khz"] - khz) > 1e-6 * khz:
+            return f"ran at {row['fit_khz']:g} kHz, not {khz:g} kHz"
+        return ""
+
+    row = {"khz": khz, "run": str(folder), "fault": "", "netlists": ""}
+    return read_point(row, folder, "response", "post.log", POST_FIGURES, check)
 
 
 def paragraph(text):

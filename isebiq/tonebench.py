@@ -102,30 +102,14 @@ def run_amplitude(deck):
 
 def read_run(corner, vamp, folder):
     """One row of the swing table: the run's figures, or the reason it has none."""
-    folder = Path(folder)
-    row = {"corner": corner, "vamp": vamp, "run": str(folder), "fault": "", "netlists": ""}
-    points = sorted((folder / "spec" / "tone").glob("*/"))
-    if len(points) == 1:
-        row["run"] = str(points[0])
-        try:
-            row["netlists"] = response.netlists(points[0] / "cells.spice")
-            row.update(noisebench.parse_figures((points[0] / "command.log").read_text(), SWING_FIGURES))
-            drive = run_amplitude(points[0] / "tone.sp")
-            if abs(drive - vamp) > 1e-9:
-                row["fault"] = f"ran at {drive:g} V a side, not {vamp:g} V"
-            return row
-        except (OSError, ValueError) as error:
-            row["fault"] = str(error)
-    else:
-        row["fault"] = f"{len(points)} run folders under {folder}/spec/tone, 1 expected"
+    def check(point, row):
+        drive = run_amplitude(point / "tone.sp")
+        if abs(drive - vamp) > 1e-9:
+            return f"ran at {drive:g} V a side, not {vamp:g} V"
+        return ""
 
-    # signoff's own line for the run says why it failed
-    log = folder.with_name(folder.name + ".log")
-    said = log.read_text(errors="replace") if log.is_file() else ""
-    lines = [line for line in said.splitlines() if line.startswith("tone ")]
-    if lines:
-        row["fault"] = lines[0]
-    return row
+    row = {"corner": corner, "vamp": vamp, "run": str(folder), "fault": "", "netlists": ""}
+    return response.read_point(row, folder, "tone", "command.log", SWING_FIGURES, check)
 
 
 def write_swing_table(rows, command, markdown, picture):
