@@ -89,6 +89,8 @@ cw7 p1db vss 0.1p
 cw8 p2db vss 0.1p
 
 .save v(vdd) v(clk) v(p1) v(p2) v(p1d) v(p2d) v(p1db) v(p2db) v(p1b) v(p2b) i(vsup)
+* Against 10 ps, 20 ps moved the lags and the non-overlap by under 1 ps at ff_cold. 40 ps moved the greatest
+* lag by 3.1 ps at ss_cold, nearly a tenth of its 34 ps margin, so 20 ps stays.
 .tran 20p 1u
 
 .control

@@ -11,8 +11,8 @@ vbn inns vcmin 0
 .save v(clk) v(bpp) v(bpn)
 .control
 set num_threads=1
-* Against a 10 ns step ceiling, 20 ns moved the phase-o and phase-e gains by 0.1 % and the charge case's
-* share from 0.0092 to 0.0094 at tt.
+* Against a 10 ns step ceiling, 20 ns moved the phase-o and phase-e gains by under 0.1 % and the charge
+* case's share from 0.0102 to 0.0094 at tt.
 tran 1n 6.2u 0 20n
 wrdata probe.txt v(clk) v(bpp) v(bpn)
 .endc

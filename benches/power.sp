@@ -7,7 +7,7 @@ vbp inps vcmin 0
 vbn inns vcmin 0
 
 * Averaged over 2 us once the preset common mode has settled (1 us). Against a 10 ns step ceiling the 20 ns
-* one moved p_mw by 0.0002 mW at tt.
+* one moved p_mw by 0.0003 mW at tt.
 .save i(vsup) v(bpp) v(bpn)
 .tran 1n 3u 0 20n
 .meas tran isup avg i(vsup) from=1u to=3u

@@ -14,7 +14,7 @@ vbn inns vcmin 0
 .control
 set num_threads=1
 set wr_vecnames
-* against a 10 ns step ceiling, 20 ns moved t_cm_us by under 1 ns at tt
+* against a 10 ns step ceiling, 20 ns gave the same t_cm_us at tt
 tran 1n 15u 0 20n uic
 wrdata powerup.txt v(clk) v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn) v(xdut.vcmo)
 .endc

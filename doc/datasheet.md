@@ -9,10 +9,10 @@ integrator's phase error goes as 1/A squared. With the OTA's gain at 40 dB the m
 against 10.7 % for a conventional LDI loop of the same ratios (`model/tb_isebiq.sv`, codes 8/8).
 Centre frequency and Q carry 4-bit trims on static pins, set once by the tester.
 
-Every figure below names the run that made it and its source: schematic, extracted (int_bp drawn and
-extracted by Magic, the rest of the macro on its schematics with estimated wire loads) or model. The
-macro's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
-in a transient.
+Every figure below names the run that made it and its source. "extracted" means int_bp drawn and extracted
+by Magic, with its parallel fingers merged into one device each, and the rest of the macro on its
+schematics with estimated wire loads. "schematic" and "model" mean what they say, and "estimate" marks the
+macro's noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ in a transient.
                           |            crossed)
                           +--> bpp/bpn (valid at clk's falling edge)
 
- [bias_gen] --> vbp vbpc vbnc vbn vbcm        [cm_ref] --> vcmi (0.22 vdd), vcmo (vdd/2)
+ [bias_gen] --> vbp vbpc vbnc vbn vbcm        [cm_ref] --> vcmi (0.22 vdd), vcmo (about vdd/2)
 ```
 
 The macro holds no synthesised logic. The trim codes are static pins, and the clock generator (clkgen)
@@ -40,7 +40,7 @@ test of logic or logic fault applies to it.
 | pin | direction | function |
 |---|---|---|
 | inp, inn | in | differential input, common mode vdd/2 +- 0.2 V, sampled by int_bp's input branch at clk's falling edge |
-| bpp, bpn | out | band-pass output about vdd/2, valid at clk's falling edge (the end of p1); in p2 it carries C13's charge and must not be sampled |
+| bpp, bpn | out | band-pass output, valid at clk's falling edge (the end of p1), with its common mode below vcmo (see Power-up); in p2 it carries C13's charge and must not be sampled |
 | clk | in | 8 MHz, 50 % duty; p1 is high while clk is high |
 | fcode3..fcode0 | in | centre-frequency trim, static CMOS level, code 8 nominal |
 | qcode3..qcode0 | in | Q trim, static CMOS level, code 8 nominal |
@@ -51,59 +51,90 @@ test of logic or logic fault applies to it.
 The next stage samples bpp/bpn with a branch that opens at clk's falling edge, as int_bp's own input
 branch does. Sampling at clk's rising edge reads a scaled copy of the low-pass state instead.
 
-The window below is read from the ring-down runs of the CI run named under Electrical characteristics (int_bp
-extracted, the rest on schematics) by `make timing` (`isebiq/timing.py`, into `doc/output_timing.md`), over
-the 80 clock periods of the ring that the ringdown row fits (from 12.2 us), at each corner. B counts as valid
-from the time after clk rises at which it comes within 1 mV (or 0.1 % of the ring's peak, if larger) of its
-value 1 ns before clk falls, and until it first moves by 1 mV after clk falls. The step is B 2 ns after clk
-falls less B 1 ns before: the p1d tgates' charge as they open, and the start of p2's C13 charge.
+The window below comes from the ring-down runs of the CI run named under Electrical characteristics (int_bp
+extracted), read by `make timing` (`isebiq/timing.py`, into `doc/output_timing.md`) over the 80 clock
+periods that the ringdown row fits, from 6.2 us, at each corner. B counts as valid from the time after clk
+rises at which it comes within 1 mV (or 0.1 % of the ring's peak, if larger) of its value 1 ns before clk
+falls, and until it first moves by 1 mV after clk falls. The step is B 2 ns after clk falls less B 1 ns
+before. It is the p1d tgates' charge as they open, and the start of p2's C13 charge.
 
 | corner | valid from (ns after clk rises) | valid until (ns after clk falls) | step after clk falls (mV, differential) |
 |---|---|---|---|
-| tt | 28.1 | 0.99 | 50.0 |
-| ss_cold | 31.7 | 1.35 | 21.4 |
-| ss_hot | 38.5 | 1.29 | 39.7 |
-| ff_hot | 23.8 | 0.83 | 69.5 |
-| ff_cold | 22.9 | 0.72 | 61.2 |
-| worst | 38.5 | 0.72 | 69.5 |
+| tt | 28.0 | 0.99 | 50.1 |
+| ss_cold | 31.6 | 1.34 | 21.5 |
+| ss_hot | 37.4 | 1.30 | 39.9 |
+| ff_hot | 23.4 | 0.80 | 69.7 |
+| ff_cold | 22.9 | 0.72 | 60.9 |
+| worst | 37.4 | 0.72 | 69.7 |
 
-At 8 MHz clk is high for 62.5 ns, so bpp/bpn hold their value for at least the last 24 ns of p1 and 0.72
-ns past clk's falling edge at every corner. A sampling branch must open within that hold. The delay from
-clk to clkgen's p1 was not recorded in these runs, so a next stage on its own clkgen should be checked in
-its own bench. Sampled anywhere in p2, the output carries the step and then C13's charge and reads wrong.
+At 8 MHz clk is high for 62.5 ns, so bpp/bpn hold their value for at least the last 25 ns of p1 and 0.72
+ns past clk's falling edge at every corner. A sampling branch must open within that hold. The clkgen bench
+records the delay from clk's rising edge to p1's, 2.10 ns at ff_cold to 4.34 ns at ss_hot (schematic), but
+not the delay at the falling edge, so a next stage on its own clkgen should be checked in its own bench.
+Sampled anywhere in p2, the output carries the step and then C13's charge and reads wrong.
 
 ## Electrical characteristics
 
-All figures in this section come from one clean-clone CI run (`.ci/run` at commit d883e86, 2026-12-25):
-`signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with ota_gbw its one open row, and `signoff run
-signoff/int_bp.toml`, which ended SIGNOFF PASS. A second clean-clone run at commit 422a8c0, which added
-this datasheet, printed the same value for every row at every corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap
-low) and ff_cold (ff, 1.98 V, -40 C, res and cap low). Source: "extracted" means a whole-biquad bench with
-int_bp as Magic extracted it (capacitance only) and every other block on its schematic with estimated wire
-loads; signoff's own tables label these "on the schematic", because the configuration is of kind models, but
-each run's cells.spice holds int_bp's extraction. "schematic" means a block bench on schematics, with int_bp's
-wire loads taken from its extraction where it loads the block.
+All figures in this section come from one CI run, `.ci/run` on a clean clone at commit 129b777,
+2026-12-25. It ran `signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with 27 of 28 spec items met
+and ota_gbw the one open row, and `signoff run signoff/int_bp.toml`, which ended SIGNOFF PASS. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap
+high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ff_cold (ff, 1.98 V, -40 C, res and cap low).
+
+Sources:
+
+- "extracted" is a whole-biquad bench with int_bp as Magic extracted it (capacitance only), its parallel
+  fingers merged into one device each by `make merged` (`isebiq/fingers.py`, 292 transistors into 103 in
+  this run), and every other block on its schematic with estimated wire loads. signoff's own tables say
+  "met on the schematic", because the configuration is of kind models, but each run's cells.spice holds
+  int_bp's netlist ("extracted by the project").
+- "schematic" is a block bench on schematics, with int_bp's wire loads taken from its extraction where it
+  loads the block.
+
+The whole-biquad benches start with the output common mode preset by initial conditions
+(`benches/harness.spice`), so their stimuli start at 2 us. The ring-down fits 80 samples from 6.2 us. The
+tone is ramped in over 4 us from 2 us and captured over 64 samples from 18 us. The power bench averages
+from 1 to 3 us. The power-up bench alone starts from 0 V with no preset.
 
 Filter, codes 8/8 before trim unless stated:
 
 | figure | limit (row) | tt | ss_cold | ss_hot | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| f0 before trim (kHz) | 485 to 515 at tt (ring_tt), 465 to 535 (ring_all) | 492.66 | 493.28 | 493.16 | 491.06 | 491.43 | extracted, ringdown bench |
-| Q before trim | - | 5.039 | 4.977 | 4.991 | 5.099 | 5.093 | extracted, ringdown bench |
+| f0 before trim (kHz) | 485 to 515 at tt (ring_tt), 465 to 535 (ring_all) | 492.65 | 493.29 | 493.20 | 491.06 | 491.44 | extracted, ringdown bench |
+| Q before trim | - | 5.041 | 4.974 | 4.987 | 5.098 | 5.093 | extracted, ringdown bench |
 | trim codes, fcode / qcode | - | 7 / 9 | 7 / 8 | 7 / 8 | 6 / 10 | 6 / 10 | extracted, trim bench |
-| f0 after trim (kHz) | 492.5 to 507.5 (f0_trim, both configurations) | 497.95 | 498.34 | 498.22 | 501.66 | 502.04 | extracted, trim bench |
-| Q after trim | 4.8 to 5.2 (q_trim) | 4.968 | 5.028 | 5.042 | 5.002 | 4.999 | extracted, trim bench |
-| HD3 at 500 kHz (dBc) | at most -60 (hd3), -66 stretch | -93.0 | -75.6 | -75.2 | -81.2 | -98.5 | extracted, tone bench |
-| output swing for HD3 (Vpp, differential) | at least 1.0 (hd3_swing) | 1.293 | 1.282 | 1.282 | 1.300 | 1.301 | extracted, tone bench |
-| output noise, 450 to 550 kHz (uV rms, differential) | - | 124.9 | 110.0 | 136.7 | 146.3 | 111.2 | estimate, noise bench, int_bp extracted |
-| dynamic range, 1 Vpp to that noise (dB) | at least 66 (dr) | 69.04 | 70.14 | 68.26 | 67.66 | 70.05 | estimate, noise bench, int_bp extracted |
-| supply power, clock running (mW) | at most 5.5 at tt (power) | 4.86 | - | - | - | - | extracted, power bench |
+| f0 after trim (kHz) | 492.5 to 507.5 (f0_trim, both configurations) | 497.93 | 498.35 | 498.27 | 501.66 | 502.05 | extracted, trim bench |
+| Q after trim | 4.8 to 5.2 (q_trim) | 4.971 | 5.026 | 5.040 | 5.002 | 4.997 | extracted, trim bench |
+| HD3 at 500 kHz (dBc) | at most -60 (hd3), -66 stretch (hd3_stretch) | -96.36 | -75.54 | -86.25 | -88.80 | -97.85 | extracted, tone bench |
+| output swing of that tone (Vpp, differential) | 1.00 to 1.05 (hd3_swing) | 1.026 | 1.017 | 1.018 | 1.031 | 1.032 | extracted, tone bench |
+| gain at 500 kHz (dB) | - | 0.650 | 0.575 | 0.579 | 0.695 | 0.703 | extracted, tone bench |
+| int_bp output common mode at the end of p1 / p2, with the tone (V) | - | 0.823 / 0.864 | 0.725 / 0.762 | 0.727 / 0.761 | 0.916 / 0.966 | 0.919 / 0.969 | extracted, tone bench |
+| int_bp output common mode against vcmo at the end of p1 / p2, settled, no input (mV) | - | -69.0 / -27.1 | -69.2 / -33.8 | -65.9 / -31.4 | -74.3 / -24.0 | -70.6 / -20.8 | extracted, power-up bench |
+| output noise, 450 to 550 kHz (uV rms, differential) | - | 118.5 | 105.1 | 130.6 | 138.7 | 104.6 | estimate, noise bench, int_bp extracted |
+| dynamic range, 1 Vpp to that noise (dB) | at least 66 (dr) | 69.50 | 70.54 | 68.65 | 68.13 | 70.58 | estimate, noise bench, int_bp extracted |
+| noise probe, measured over predicted gain, the phase farther from 1 | 0.8 to 1.25 at tt (noise_probe) | 1.052 | - | - | - | - | extracted, probe bench |
+| noise probe, share of C25's X-switch charge left in the state | at most 0.05 at tt (probe_switch_share) | 0.0094 | - | - | - | - | extracted, probe bench |
+| supply power, clock running (mW) | at most 5.5 at tt (power) | 4.83 | - | - | - | - | extracted, power bench |
+| output common mode settled within 10 mV after a 1 us supply ramp (us) | at most 10 (powerup_cm) | 3.56 | 3.81 | 3.94 | 3.19 | 3.19 | extracted, power-up bench |
 | bias start-up after a supply ramp (us) | at most 5 (startup) | 0.00 | 1.33 | 0.73 | 0.02 | 0.30 | schematic, startup bench |
 
-Q after trim across 5 mismatch samples at tt (q_trim_mc, 4.8 to 5.2): 4.9672 to 4.9695, extracted, trim bench.
-The trim bench chooses its codes from its ring-down at 1.8 V and 27 C with the corner's process, as the
-tester does at typical, and confirms at the corner.
+Q after trim across 5 mismatch samples at tt (q_trim_mc, 4.8 to 5.2) reads 4.9678 to 4.9710 (extracted,
+trim bench), and every sample chose fcode 7 and qcode 9. The trim bench chooses its codes from its
+ring-down at 1.8 V and 27 C with the corner's process, as the tester does at typical, and confirms at the
+corner.
+
+The tone bench drives 0.238 V a side at the source, which puts B at 1.017 to 1.032 Vpp, and the hd3 row
+is read there. Its gain is that of B's fundamental over the input's at the same instants. int_bp's output
+common mode at the end of each phase is printed by the same run (cm_p1_v, cm_p2_v) and has no row yet. It
+sits 34 to 50 mV lower at the end of p1 than at the end of p2 (cm_step_mv), a defect that Power-up
+describes.
+
+The noise probe runs on the extracted int_bp at tt. It gates an error into int_bp's summing nodes in
+phase o and in phase e and reads its gain at B against the noise estimate's transfer: 7.395 against 7.030
+in phase o and 7.245 against 7.216 in phase e, so noise_probe reads 1.052. Its third case moves a charge
+from X onto C25's X plate as p1 opens, and 0.0094 of it stays in the state. The noise estimate takes that
+share as 0.05, and row probe_switch_share holds the measured share under it. With that share the
+estimate's switch term comes to 1.63 to 2.34 uV over the corners (noise bench).
 
 OTA and clocks (the project's own block rows):
 
@@ -114,17 +145,27 @@ OTA and clocks (the project's own block rows):
 | OTA phase margin, both integrators, both phases (deg) | at least 60 (pm) | 82.9 | 84.7 | 83.2 | 83.1 | 82.7 | schematic, ota_ac |
 | CM loop phase margin (deg) | at least 45 (cm_pm) | 87.4 | 87.2 | 88.1 | 87.5 | 86.3 | schematic, ota_ac |
 | OTA tail headroom (V) | at least 0.25 (ota_tail) | 0.555 | 0.260 | 0.481 | 0.831 | 0.636 | schematic, ota_ac |
-| OTA settling over a phase's last 5 ns, clocked (%) | at most 0.1 (ota_settle) | 0.004 | 0.029 | 0.067 | 0.004 | 0.009 | extracted, ota_settle |
-| least Vds - Vdsat of the OTAs' current sources, clocked (mV) | at least 0 (ota_headroom) | 95.5 | 57.7 | 95.2 | 126.8 | 90.2 | extracted, ota_settle |
+| OTA settling over a phase's last 5 ns, clocked, both OTAs (%) | at most 0.1 (ota_settle) | 0.0073 | 0.0270 | 0.0648 | 0.0123 | 0.0225 | extracted, tone bench |
+| least Vds - Vdsat of the OTAs' current sources, clocked (mV) | at least 0 (ota_headroom) | 95.25 | 57.46 | 95.00 | 126.62 | 89.84 | extracted, tone bench |
 | tgate on-resistance, 0.3 to 1.3 V (Ohm) | at most 480 (tgate_ron) | 117 | 407 | 205 | 81 | 71 | schematic, tgate_ron |
 | p1/p2 non-overlap (ns) | 1.5 to 4 (clk_nonoverlap) | 2.49 | 3.30 | 3.64 | 2.07 | 1.71 | schematic, clkgen |
-| lag of p1d, p2d behind p1, p2 (ns) | 0.5 to 1 (clk_lag_min, clk_lag_max) | 0.70 to 0.73 | 0.90 to 0.97 | 0.88 to 0.95 | 0.58 to 0.63 | 0.55 to 0.56 | schematic, clkgen |
+| lag of p1d, p2d behind p1, p2 (ns) | 0.5 to 1 (clk_lag_min, clk_lag_max) | 0.702 to 0.725 | 0.900 to 0.966 | 0.880 to 0.949 | 0.575 to 0.626 | 0.552 to 0.559 | schematic, clkgen |
 | clock generator power (mW) | at most 0.3 (clk_power) | 0.106 | 0.078 | 0.087 | 0.153 | 0.126 | schematic, clkgen |
 
-p1 is high while clk is high at every corner (clk_polarity). The noise probe (noise_probe, 0.8 to 1.25, tt)
-read 0.987: the gain at B of an error gated into int_bp's summing nodes, over the noise estimate's transfer,
-extracted. ota_gbw is missed at ss_hot; it stands in `signoff/pending` with three recorded attempts
-(`doc/design_notes.md`). Settling, the figure that the budget stands for, holds at every corner.
+Settling and headroom come from the tone bench's clocked run, over its 64-sample capture, and are judged at
+B's swing in that run (ota_settle_swing, at least 0.95 Vpp), which is the hd3_swing figure above. Each
+current source's Vdsat comes from an operating point of the OTA with bias_gen and cm_ref at the corner
+(`benches/ota_op.sp`, schematic), and its node voltages by net name from the clocked run. p1 is high while
+clk is high at every corner (clk_polarity). ota_gbw is missed at ss_hot. It stands in `signoff/pending`
+with three recorded attempts (`doc/design_notes.md`). Settling, the figure that the budget stands for,
+holds at every corner.
+
+`make crossings` ran each block's shortest bench at four crossings of the corner ranges (`doc/crossings.md`).
+It was made on the earlier run, with Magic's unmerged netlist of int_bp and the stimulus at 8 us, and the
+circuit is the same. Every row held there but ota_gbw at ff with res and cap high.
+
+HD3 against the output swing, from 0.5 to 2 Vpp at tt and ss_hot, is tabled in `doc/hd3_swing.md` and
+drawn in `doc/hd3_swing.png` (`make hd3-swing`, the same tone bench at other drives, outside CI).
 
 ## Trim
 
@@ -147,15 +188,19 @@ The codes stay fixed afterwards. Each bank scales its capacitor from 0.84 at cod
 | qcode 0 | -0.32 % | +19.42 % | Q +19 % |
 | qcode 15 | +0.28 % | -12.52 % | Q -12 % |
 
-So fcode steps f0 by about 1 % and qcode steps Q by about 2 %.
+So fcode steps f0 by about 1 % and qcode steps Q by about 2 %. These figures, and the bench's others quoted
+under Model and at the top, were printed before the bench's ring window moved to 6.2 us. The CI run's `make
+test` passed the same checks (432 tests) without keeping the printout.
 
-At the five corners the trim bench chose fcode 7 and qcode 9 at tt, 7 and 8 at ss_cold and ss_hot, and 6
-and 10 at ff_hot and ff_cold (Electrical characteristics); all 20 mismatch samples at tt chose 7 and 9.
+In the CI run the trim bench chose fcode 7 and qcode 9 at tt, 7 and 8 at ss_cold and ss_hot, and 6 and 10
+at ff_hot and ff_cold (Electrical characteristics). Its 5 mismatch samples at tt all chose 7 and 9, as did
+the 20 samples below.
 
 ## Spreads before and after trim
 
-`make trim-spread` ran the tester's trim on 20 fixed-seed mismatch samples at tt (signoff's seeds 1 to 20;
-int_bp extracted, the rest on schematics), on 2026-12-25 with the design of the CI run above. Every sample
+`make trim-spread` ran the tester's trim on 20 fixed-seed mismatch samples at tt (signoff's seeds 1 to 20,
+of which the first five are q_trim_mc's). It was made on the earlier run, on 2026-12-25, with Magic's
+unmerged netlist of int_bp and the stimulus at 8 us. Nothing in the circuit has changed since. Every sample
 ran, and `doc/trim_spread.md` lists each with its run.
 
 | figure | mean | sigma | least | greatest | unit |
@@ -167,17 +212,16 @@ ran, and `doc/trim_spread.md` lists each with its run.
 
 No sample fell outside f0_trim (492.5 to 507.5 kHz) or q_trim (4.8 to 5.2) after trim. The spread is small
 because every ratio is set by counts of one 10 x 10 um MIM unit (3 to 50 a capacitor, and 2.62 um units for
-Cd and the q bank). The trim's own step (about
-1 % in f0, 2 % in Q) sets where the trimmed figures land, not the mismatch: after trim f0 sits 0.4 % below
-500 kHz and Q 0.6 % below 5 at tt.
+Cd and the q bank). The trim's own step (about 1 % in f0, 2 % in Q) sets where the trimmed figures land, not
+the mismatch: after trim f0 sits 0.4 % below 500 kHz and Q 0.6 % below 5 at tt.
 
 ## Power and area
 
-Supply power with the clock running, at tt: 4.86 mW (power bench, extracted; the mean supply current over 2 us
-after 3 us of running, from a transient). The clock generator's own share is 0.106 mW at tt and at most
-0.153 mW over the corners (clkgen bench, schematic), and bias_gen draws 113 uA at tt (the startup bench's
-conducting state, schematic). The power row is judged at tt alone; the whole macro's power was not run at
-the other corners.
+Supply power with the clock running and no input, at tt, is 4.83 mW (power bench, extracted). It is the
+mean supply current from 1 to 3 us, once the preset common mode has settled, 2.682 mA at 1.8 V. The clock
+generator's own share is 0.106 mW at tt and at most 0.153 mW over the corners (clkgen bench, schematic),
+and bias_gen draws 113 uA at tt (the startup bench's conducting state, schematic). The power row is judged
+at tt alone, and the whole macro's power was not run at the other corners.
 
 | part | area | source |
 |---|---|---|
@@ -186,6 +230,29 @@ the other corners.
 | reference decoupling (20 pF of MIM) | about 0.015 mm2 | estimate: 2.06 fF/um2 with half again for spacing |
 | clkgen, bias_gen, cm_ref | about 0.02 mm2 | estimate, an allowance; not drawn |
 | macro | about 0.31 mm2 | estimate, before the macro's ring and its wiring |
+
+## Power-up
+
+The macro brings its own bias and common mode up from a cold supply. The power-up bench
+(`benches/powerup.sp`, `isebiq/powerup.py`) ramps vdd from 0 V to the corner's supply in 1 us, with every
+node at 0 V, the clock running, no input and no preset. It then times how long after the ramp's end the
+common mode of both integrators' outputs, at the ends of both phases, stays within 10 mV of its settled
+level, which is the mean over the last microsecond of the 15 us run. Row powerup_cm holds that time under
+10 us. The settled levels are printed against vcmo (cm_*_offset_mv), from the same CI run (extracted):
+
+| corner | settled after the ramp (us) | vcmo (V) | int_bp at the end of p1 (mV against vcmo) | int_bp at the end of p2 (mV) | int_lp at the end of p1 (mV) | int_lp at the end of p2 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 3.56 | 0.885 | -69.0 | -27.1 | +0.4 | +0.2 |
+| ss_cold | 3.81 | 0.783 | -69.2 | -33.8 | -5.2 | -4.5 |
+| ss_hot | 3.94 | 0.785 | -65.9 | -31.4 | -4.8 | -4.3 |
+| ff_hot | 3.19 | 0.989 | -74.3 | -24.0 | +3.7 | +3.0 |
+| ff_cold | 3.19 | 0.986 | -70.6 | -20.8 | +6.9 | +5.6 |
+
+int_lp's output common mode settles within 7 mV of vcmo. int_bp's, which is the macro's output at bpp/bpn,
+settles 66 to 74 mV under vcmo at the end of p1 and 21 to 34 mV under it at the end of p2. This is a known
+defect of int_bp's drawn wiring, where the p1 line couples into cmfb, and it will be repaired with that
+wiring. Until then the output common mode is not vcmo, and a next stage should take its input common mode
+from the end-of-p1 column above.
 
 ## Model
 
@@ -200,38 +267,41 @@ model_agree row (within 1 %). It then trims the model from its own ring-down at 
 with A set to 40 dB (q_a40, a stretch row, 4.8 to 5.2). `model/isebiq_ldi.sv`, the same loop from
 conventional LDI integrators (no C13, the same ratios and parameters), is run beside it.
 
-From the CI run named under Electrical characteristics:
+From the CI run named under Electrical characteristics (model bench):
 
 | corner | A (dB) | cx, int_bp (fF) | f0, transistors (kHz) | f0, model (kHz) | f0 error (%) | Q, transistors | Q, model | Q at A = 40 dB | LDI Q, measured A | LDI Q at A = 40 dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.40 | 615 | 492.663 | 492.727 | 0.013 | 5.039 | 5.049 | 5.001 | 4.947 | 4.551 |
-| ss_cold | 57.22 | 622 | 493.277 | 493.412 | 0.027 | 4.977 | 4.995 | 5.049 | 4.914 | 4.508 |
-| ss_hot | 57.21 | 601 | 493.159 | 493.411 | 0.051 | 4.991 | 4.995 | 5.049 | 4.914 | 4.508 |
-| ff_hot | 51.68 | 614 | 491.055 | 491.229 | 0.036 | 5.099 | 5.104 | 5.007 | 4.946 | 4.595 |
-| ff_cold | 52.31 | 632 | 491.433 | 491.469 | 0.007 | 5.093 | 5.104 | 5.007 | 4.956 | 4.595 |
+| tt | 55.40 | 615 | 492.653 | 492.727 | 0.015 | 5.041 | 5.049 | 5.001 | 4.947 | 4.551 |
+| ss_cold | 57.22 | 622 | 493.288 | 493.412 | 0.025 | 4.974 | 4.995 | 5.049 | 4.914 | 4.508 |
+| ss_hot | 57.21 | 601 | 493.201 | 493.411 | 0.043 | 4.987 | 4.995 | 5.049 | 4.914 | 4.508 |
+| ff_hot | 51.68 | 614 | 491.061 | 491.229 | 0.034 | 5.098 | 5.104 | 5.007 | 4.946 | 4.595 |
+| ff_cold | 52.31 | 632 | 491.440 | 491.469 | 0.006 | 5.093 | 5.104 | 5.007 | 4.956 | 4.595 |
 
-The Q columns at measured A are at codes 8/8, before trim; the 40 dB columns are at the codes that each
+The Q columns at measured A are at codes 8/8, before trim. The 40 dB columns are at the codes that each
 loop's own ring-down at 8/8 trims to. At A = 40 dB the isebiq loop's Q stays within 1 % of 5, while the LDI
-loop's falls 8 to 10 %: the C13 integrators' phase error goes as 1/A squared, the LDI's as 1/A.
+loop's falls 8 to 10 %, because the C13 integrators' phase error goes as 1/A squared and the LDI's as 1/A.
 
 The model's self-checking bench (`model/tb_isebiq.sv`, Icarus, run by `make test`) checks a known-answer
-ring-down at ideal gain against the pole equation (within 0.1 %; both print f0 495.009 kHz and Q 5.0470), the
-trim codes' moves listed under Trim, a reset with no x or NaN on any output, and a cascade of two. At A = 100
-it reads a Q error of 0.080 % for this loop against -10.67 % for the LDI loop.
+ring-down at ideal gain against the pole equation (within 0.1 %, and both printed f0 495.009 kHz and Q
+5.0470), the trim codes' moves listed under Trim, a reset with no x or NaN on any output, and a cascade of
+two. At A = 100 it read a Q error of 0.080 % for this loop against -10.67 % for the LDI loop (printed
+before the ring window moved, as noted under Trim).
 
 ## Plots
 
-The ring-down at tt, as `make sim` draws it from the whole biquad (drawn by `isebiq/plot.py` from the CI run's
-ringdown bench at tt, int_bp extracted): the differential output in grey, and in red its samples at clk's
-falling edges, which are the filter's output.
+The ring-down at tt, as `make sim` draws it from the whole biquad (`isebiq/plot.py`, int_bp extracted with
+its fingers merged, stimulus at 2 us): the differential output in grey, and in red its samples at clk's
+falling edges, which are the filter's output. That `make sim` run printed the same f0 and Q as the CI run's
+ringdown bench at tt (492.653 kHz, 5.041).
 
 ![ring-down at tt](ringdown.png)
 
 The magnitude response at tt from transistor tone runs, one run a frequency from 400 to 600 kHz
-(`make response`, int_bp extracted, codes 8/8 before trim, a 0.4 Vpp tone; every point with its run in
-`doc/response.md`). The largest measured gain is 0.749 dB at 490 kHz, and the gain is 3 dB below it at about
-446 and 544 kHz (linear between the measured points), a bandwidth that matches the ring-down's Q of 5.04 at
-f0 492.7 kHz.
+(`make response`, codes 8/8 before trim, a 0.4 Vpp tone, with every point and its run in `doc/response.md`).
+It was made on the earlier run, with Magic's unmerged netlist of int_bp and the stimulus at 8 us, and the
+circuit is the same. The largest measured gain is 0.749 dB at 490 kHz, and the gain is 3 dB below it at
+about 446 and 544 kHz (linear between the measured points), a bandwidth that matches that run's ring-down
+Q of 5.04 at f0 492.7 kHz.
 
 ![gain against frequency at tt](response.png)
 
@@ -240,11 +310,16 @@ at tt, int_bp extracted), with the bins that the hd3 row reads marked:
 
 ![HD3 spectrum at tt](hd3_spectrum.png)
 
+HD3 against the output swing at tt and ss_hot (`make hd3-swing`, table in `doc/hd3_swing.md`):
+
+![HD3 against output swing](hd3_swing.png)
+
 int_bp as drawn by `layout/int_bp.tcl` (`make layout-png`), 580.5 x 239.9 um:
 
 ![int_bp layout](int_bp_layout.png)
 
-f0 and Q of 20 mismatch samples at tt, before and after trim (`make trim-spread`):
+f0 and Q of 20 mismatch samples at tt, before and after trim (`make trim-spread`, on the earlier run
+described under Spreads before and after trim):
 
 ![trim spread](trim_spread.png)
 
@@ -252,14 +327,24 @@ f0 and Q of 20 mismatch samples at tt, before and after trim (`make trim-spread`
 
 - Noise: dr is an estimate from kT/C and `.noise` in each phase's frozen network, through each source's own
   discrete-time transfer. ngspice has no periodic noise analysis, so no noise was simulated in a transient.
-  The probe bench checks two of the transfers on transistors (row noise_probe).
+  The probe bench checks the estimate on transistors at tt only, with three cases: an error in phase o and
+  one in phase e (row noise_probe), and C25's switch charge (row probe_switch_share).
 - Layout: only int_bp is drawn. int_lp, clkgen, bias_gen, cm_ref and the top level are schematics with
   estimated wire loads, and their area above is an estimate.
-- Mismatch: the 5-sample run of q_trim_mc and the 20-sample trim spread are at tt only; no mismatch run was
-  made at the other corners.
-- The magnitude response and the HD3 spectrum are at tt only; the other corners have the hd3 row's one
-  tone each.
+- Merged fingers: the kit's corner shift of the threshold and its mismatch both scale with a device's total
+  width, so a merged device sees a little less of each than its fingers would. This was read from the model
+  files by hand and not simulated (`doc/design_notes.md`).
+- Mismatch: the 5-sample run of q_trim_mc and the 20-sample trim spread are at tt only, and no mismatch run
+  was made at the other corners.
+- Power: the whole macro's power is run at tt only. The power-up bench runs at every corner but reports
+  the settling of the common mode, not the supply current.
+- The output common mode: int_bp's at the end of each phase is printed by the tone and power-up benches but
+  has no row yet, and stays under vcmo until int_bp's wiring is repaired.
+- The magnitude response and the HD3 spectrum are at tt only, and HD3 against swing at tt and ss_hot only.
+  The other corners have the hd3 row's one tone each.
+- The response, the 20-sample trim spread and the crossings were not rerun with the merged netlist and the
+  2 us start.
 - The model leaves out settling, slewing, noise, clock feedthrough and the p1d tgates' charge at the end of
-  p1; it was compared with the transistors on f0 only (model_agree).
+  p1. It was compared with the transistors on f0 only (model_agree).
 - ota_gbw, the project's own budget row, is missed at ss_hot and stays open in `signoff/pending`, with its
   three recorded attempts in `doc/design_notes.md`.

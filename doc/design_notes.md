@@ -314,12 +314,20 @@ within a tenth of its margin against 0.5 ns. With the stimulus moved to 2 us, 1 
 ## Step ceilings of the other whole-biquad benches
 
 Each step ceiling was set as the coarsest that moves its figures by less than a tenth of their margins,
-shown by a run at half the step, at tt with int_bp extracted. The ring-down (and with it the trim and the
-model bench) went from 10 to 20 ns: f0 moved 0.003 % and Q 0.05 %, and 40 ns ran no faster (130 s against
-124 s), because the solver's own error control sets the step there. The power bench went from 1 to 20 ns
-(0.0002 mW against 10 ns), the power-up bench runs at 20 ns (t_cm_us within 1 ns of the 10 ns run), and
-the probe at 20 ns (the phase-o and phase-e gains within 0.1 % of the 10 ns run, the charge case's share
-0.0094 against 0.0092).
+shown by a run at half the step, at tt with int_bp extracted, from the CI run at commit 129b777 and half-step
+runs of its own decks under signoff's ngspice settings. The ring-down (and with it the trim and the model
+bench) went from 10 to 20 ns: f0 moved 0.002 % and Q 0.04 %, and 40 ns ran no faster (130 s against 124 s
+on Magic's unmerged netlist), because the solver's own error control sets the step there. The power bench
+went from 1 to 20 ns (0.0003 mW against 10 ns), the power-up bench runs at 20 ns (the same t_cm_us as at
+10 ns), and the probe at 20 ns (the phase-o and phase-e gains within 0.1 % of the 10 ns run, the charge
+case's share 0.0094 against 0.0102). The clock generator's bench stays at 20 ps: against 10 ps its lags and
+non-overlap moved under 1 ps at ff_cold, while 40 ps moved the greatest lag by 3.1 ps at ss_cold, nearly a
+tenth of its 34 ps margin.
+
+The first half-step runs of the ring-down, power, power-up and probe benches were started by hand without
+signoff's start-up file, so ngspice ran without its hsa compatibility mode. With merged fingers that mode
+decides each device's size bin, so those comparisons were repeated under signoff's settings, and the
+figures above are from the repeats.
 
 ## CI took 53 minutes and 323 CPU-minutes
 

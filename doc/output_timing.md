@@ -4,11 +4,11 @@ Written by `make timing` (isebiq/timing.py) from the ring-down runs of a finishe
 
 | Corner | Valid from (ns after clk rises) | Valid until (ns after clk falls) | Step at clk fall (mV) |
 |---|---|---|---|
-| tt | 28.1 | 0.99 | 50.0 |
-| ss_cold | 31.7 | 1.35 | 21.4 |
-| ss_hot | 38.5 | 1.29 | 39.7 |
-| ff_hot | 23.8 | 0.83 | 69.5 |
-| ff_cold | 22.9 | 0.72 | 61.2 |
-| worst | 38.5 | 0.72 | 69.5 |
+| tt | 28.0 | 0.99 | 50.1 |
+| ss_cold | 31.6 | 1.34 | 21.5 |
+| ss_hot | 37.4 | 1.30 | 39.9 |
+| ff_hot | 23.4 | 0.80 | 69.7 |
+| ff_cold | 22.9 | 0.72 | 60.9 |
+| worst | 37.4 | 0.72 | 69.7 |
 
-Read from `/work/ci9/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/work/ci9/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
+Read from `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
