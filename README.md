@@ -94,7 +94,9 @@ carry no row yet.
 at 1.98 V and -40 C, and ss and ff with res and cap on the opposite side), with int_bp extracted in the
 ring-down, on the earlier benches (Magic's unmerged netlist and an 8 us start; the circuit is the same).
 Every row held there but ota_gbw at ff with res and cap high (57.6 MHz). The table is in `doc/crossings.md`.
-HD3 against output swing from 0.5 to 2 Vpp at tt and ss_hot is in `doc/hd3_swing.md` (`make hd3-swing`).
+HD3 against output swing from 0.5 to 2 Vpp at tt and ss_hot is in `doc/hd3_swing.md` (`make hd3-swing`, outside
+CI, int_bp extracted): the hd3 row's -60 dBc still holds at 1.49 Vpp at ss_hot (-67.0 dBc) and at 2 Vpp at tt
+(-72.6 dBc), and ss_hot reaches -57.6 dBc at 1.98 Vpp.
 
 The dynamic range is an estimate, because ngspice has no periodic noise analysis and its devices make no
 noise in a transient. The noise bench (`isebiq/noisebench.py`) reads every capacitor from the netlist and

@@ -165,7 +165,10 @@ It was made on the earlier run, with Magic's unmerged netlist of int_bp and the 
 circuit is the same. Every row held there but ota_gbw at ff with res and cap high.
 
 HD3 against the output swing, from 0.5 to 2 Vpp at tt and ss_hot, is tabled in `doc/hd3_swing.md` and
-drawn in `doc/hd3_swing.png` (`make hd3-swing`, the same tone bench at other drives, outside CI).
+drawn in `doc/hd3_swing.png` (`make hd3-swing`, the same tone bench at other drives, outside CI, int_bp
+extracted). HD3 stays under -60 dBc up to 1.49 Vpp at ss_hot (-67.0 dBc there) and up to 2 Vpp at tt (-72.6
+dBc), and ss_hot reaches -57.6 dBc at 1.98 Vpp, so the swing margin of the hd3 row is about 1.5 times at the
+slow, hot corner.
 
 ## Trim
 
