@@ -115,7 +115,9 @@ The one open row, the OTA's GBW budget at ss_hot with its three recorded attempt
 The clean-clone run above (`.ci/run` under `/usr/bin/time -v`, cloned into an empty temporary folder with
 an empty HOME, both configurations) took 1,199 s (20.0 minutes) of wall time and 7,279 s (121 CPU-minutes)
 of user time on this machine's 8 cores. The review of the drawn int_bp measured 3,151 s and 323 CPU-minutes
-for the same configurations before the changes below. On a 2-core machine the same work would take at least
+for the same configurations before the changes below. A second clean-clone run, of commit 86618c9 (the
+datasheet and plots added, no bench changed), printed every row's figure at every corner the same and took
+1,331 s and 8,179 s of user time (136 CPU-minutes); the spread is this machine's from run to run. On a 2-core machine the same work would take at least
 61 minutes of simulation, inside CI's limit of 120 minutes.
 
 | configuration | bench | runs | CPU-minutes |
