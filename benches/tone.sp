@@ -1,6 +1,6 @@
 isebiq 500 kHz tone, whole biquad on transistors: HD3, gain, OTA settling and headroom, output common mode
 
-.param fcode=8 qcode=8
+.param fcode=8 qcode=8 cm_offset=0
 .include harness.spice
 
 * The tone starts at tstim, once the outputs' common mode has settled, and is ramped in over 4 us. 0.238 V
@@ -11,11 +11,13 @@ isebiq 500 kHz tone, whole biquad on transistors: HD3, gain, OTA settling and he
 .param tstim=2u vamp=0.238 tmax=0.5n
 .csparam tstim={tstim}
 .csparam tmax={tmax}
-btp inps vcmin v = {vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))
-btn inns vcmin v = -{vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))
+* input common mode, cm_offset from vdd/2 (--at cm_offset=V)
+vicm vicm 0 {vdd/2+cm_offset}
+btp inps vicm v = {vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))
+btn inns vicm v = -{vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))
 
 * macro pins, clocks and both integrators' outputs
-.save v(clk) v(inp) v(inn) v(vdd) v(bpp) v(bpn) v(xdut.p1) v(xdut.p2) v(xdut.lpp) v(xdut.lpn)
+.save v(clk) v(inp) v(inn) v(vdd) v(bpp) v(bpn) v(xdut.p1) v(xdut.p2) v(xdut.lpp) v(xdut.lpn) v(xdut.vcmo)
 
 * Each OTA's nodes under both names: xota.tail on a schematic, xota_tail in an extraction. ngspice
 * keeps the ones that exist and drops the others without a word, and isebiq/settle.py picks by name.
