@@ -122,8 +122,8 @@ xsbxn brn vdd xn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=2 ad=0.754 as=1
 
 xcinp brp cinap sky130_fd_pr__cap_mim_m3_1 w=10 l={cin_bp/cap_per_um-0.15}
 xcinn brn cinan sky130_fd_pr__cap_mim_m3_1 w=10 l={cin_bp/cap_per_um-0.15}
-xsirp cinap vcmo vdd vss vdd vss tgate
-xsirn cinan vcmo vdd vss vdd vss tgate
+xsicp cinap cinan vdd vss vdd vss tgate
+xsicn cinan cinap vdd vss vdd vss tgate
 
 xcdp brp cdap sky130_fd_pr__cap_mim_m3_1 w=10 l={cd_bp/cap_per_um-0.15}
 xcdn brn cdan sky130_fd_pr__cap_mim_m3_1 w=10 l={cd_bp/cap_per_um-0.15}

@@ -220,9 +220,10 @@ Review of the drawn int_bp
 
 The landed macro with int_bp drawn was run in CI on a clean clone and read as a designer would: the
 circuit with operating points at five corners, the layout (script, extraction, GDS), and the measurements
-with the model. The rows below are the findings closed so far. The layout's supplies, line order and X
-paths (L1 to L3, Q2), the input common mode, bias and size-reason repairs (F1 to F4), the macro's layout
-plan (Q3, Q4) and the schematics' drawing (S1) are still open and are not covered here yet.
+with the model. The rows below are the findings closed so far, with one found later (H1), which closes
+the line order (L2) and the input common mode (F1) too. The layout's supplies and X paths (L1, L3, Q2),
+the bias and size-reason repairs (F2 to F4), the macro's layout plan (Q3, Q4) and the schematics' drawing
+(S1) are still open and are not covered here yet.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +293,9 @@ plan (Q3, Q4) and the schematics' drawing (S1) are still open and are not covere
      - As M3: saturation voltages from the OTA's own operating point, node voltages by net name, under
        either a schematic's or an extraction's naming.
      - row ota_headroom; ``tests/test_settle.py``
+   * - H1
+     - HD3 -54.5 dBc at ff, 1.62 V, 85 C, input at vdd/2 - 0.2 V.
+     - serious
+     - Joiners ordered by hand with vss shields; tail and top fingers as in the schematic; Cin's input
+       plates shorted together in p2.
+     - hd3_cm_low, hd3_cm_high, cm_step

@@ -24,11 +24,12 @@ foreach s {p n} {
 }
 
 # device sizes: cell, total W, L, fingers drawn
-# OTA as in xschem/ota_fc.sch. Each finger is one device in the extracted netlist and costs simulation
-# time, so the fingers are as wide as the rows allow.
-set ota_tail {pfet_01v8 544 0.5 32}         ;# 17 um fingers, half on each side
+# OTA as in xschem/ota_fc.sch, most fingers as wide as the rows allow. The tail and top sources keep the
+# schematic's 8 um fingers: their current sets the output common mode through the CMFB, and wider fingers
+# put it 27 mV lower at ff, 1.62 V, 85 C.
+set ota_tail {pfet_01v8 544 0.5 68}         ;# 8 um fingers as in the schematic, half on each side
 set ota_pair {pfet_01v8 392 0.18 16}        ;# 24.5 um fingers, each side holds half of both
-set ota_top {pfet_01v8 104 0.5 5}           ;# 20.8 um fingers
+set ota_top {pfet_01v8 104 0.5 13}          ;# 8 um fingers as in the schematic
 set ota_cascode_p {pfet_01v8 104 0.3 5}     ;# 20.8 um fingers
 set ota_cascode_n {nfet_01v8 52 0.2 4}      ;# 13 um fingers
 set ota_sink {nfet_01v8 672 1.0 32}         ;# 21 um fingers, each side holds half of both
@@ -47,12 +48,18 @@ set bank_inverter_p {pfet_01v8 0.84 0.15 1}
 set cmfb_n {nfet_01v8_lvt 1 0.15 1}
 set cmfb_p {pfet_01v8_lvt 1 0.35 1}
 
-# lines beside rows 1 and 2, from the row outward (in, lp, bp, top, rb, rt and codeb take the side's letter)
-# The fold nodes sit on either side of the tail, so both see the same coupling.
-set lines_1 {vdd p1 p2 p1d p2d p1db p2db vcmo vcmi bpp bpn in lp
+# lines beside rows 1 and 2, from the row outward (in, lp, bp, top, rb, rt and codeb take the side's letter,
+# bp_other the other side's). A shield is a vss line between the clocks and the analog lines. The fold
+# nodes sit on either side of the tail, so both see the same coupling.
+set lines_1 {vdd p1 p2 p1d p2d p1db p2db shield vcmo vcmi bp bp_other in lp
     qcode0 qcode1 qcode2 qcode3 codeb0 codeb1 codeb2 codeb3 foldp tail foldn vbn vbq}
-set lines_2 {vss vdd p1 p2 p1b p2b vcmo vbcm bp cmfb rb rt vbp vbpc foldp tail foldn vbnc vbq top sp sn}
-# OTA nets joined beside the array, the other lines at the far left
+set lines_2 {vss vdd p1 p2 p1b p2b shield vcmo vbcm bp cmfb rb rt vbp vbpc foldp tail foldn vbnc vbq top sp sn}
+
+# joiners of the lines at the far left, from the rows outward. Each vss is a shield of its own, so no clock
+# runs beside an output, a reference or a bias, and cmfb sits between the two outputs.
+set joiners {vss bpp cmfb bpn vss vcmo vcmi vbcm vbp vbpc vbnc vbq vss p1 p2 p1b p2b p1d p2d p1db p2db vss
+    qcode0 qcode1 qcode2 qcode3 vdd}
+# OTA nets joined beside the array
 set right_joined {sp foldp tail foldn sn}
 set row_height 26.5         ;# tallest ring in row 1: the input pair, 24.5 um fingers
 set row_2_height 25.0       ;# a 22 um MIM and capm.11 to the lines on both sides
@@ -279,6 +286,7 @@ proc direction {row} { return [expr {[half_of $row] eq "high" ? 1 : -1}] }
 proc line_y {row net} {
     global lines_1 lines_2 row_ref
     set list [expr {[string index $row end] eq "1" ? $lines_1 : $lines_2}]
+    if {$net eq "bp[other [expr {[half_of $row] eq "high" ? "p" : "n"}]]"} { set net bp_other }
     set k [lsearch -exact $list $net]
     if {$k < 0} { set k [lsearch -exact $list [string range $net 0 end-1]] }
     if {$k < 0} { error "no line for $net beside row $row" }
@@ -387,7 +395,7 @@ proc switch_row {row x} {
     set s [expr {[half_of $row] eq "high" ? "p" : "n"}]
     set o [other $s]
     set tgates [list c25y$s bp$s p1d p1db  c13y$s vcmo p1d p1db  c13y$s bp$s p2d p2db  cina$s in$s p1d p1db \
-        cina$s vcmo p2d p2db  cda$s bp$o p1d p1db  cda$s vcmo p2d p2db  cf1a$s vcmo p1d p1db  cf1a$s lp$o p2d p2db]
+        cina$s cina$o p2d p2db  cda$s bp$o p1d p1db  cda$s vcmo p2d p2db  cf1a$s vcmo p1d p1db  cf1a$s lp$o p2d p2db]
 
     # OTA input pair: cross quad with dummies, own well on the tail
     if {$s eq "p"} { lassign {xp foldp xn foldn} gate_1 drain_1 gate_2 drain_2 } else {
@@ -534,45 +542,89 @@ proc rails {} {
     }
 }
 
-# lines beside the rows, with a joiner for a net on more than one line
+# lines beside the rows, joined at the far left from the table of joiners, or beside the array
 proc lines {x_left x_right} {
-    global line_ends band_nets bus_left right_joined
+    global line_ends band_nets bus_left right_joined joiners lines_1 lines_2
+
+    # rows of each net's lines
     set nets {}
-    foreach key [array names line_ends] { lappend nets [lindex [split $key ,] 1] }
+    foreach key [array names line_ends] {
+        lassign [split $key ,] row net
+        if {![info exists rows_of($net)]} { lappend nets $net; set rows_of($net) {} }
+        lappend rows_of($net) $row
+    }
+
+    # joiner places: the table's, counted from the rows outward, and those beside the array
     set k 0
-    foreach net [lsort -unique $nets] {
-        set rows {}
-        foreach row {low2 low1 high1 high2} {
-            if {[info exists line_ends($row,$net)]} { lappend rows $row }
-        }
-        set joined [expr {[llength $rows] > 1 || $net in $band_nets}]
-        set right [lsearch -exact $right_joined $net]
-        set xj [expr {$right >= 0 ? $x_right + $right * 0.8 : $x_left - $k * 0.8}]
-        set ys {}
-        foreach row $rows {
-            set xs [lsort -real $line_ends($row,$net)]
-            set x1 [lindex $xs 0]
-            set x2 [lindex $xs end]
-            if {$joined} {
-                set x1 [expr {min($x1, $xj)}]
-                set x2 [expr {max($x2, $xj)}]
+    foreach net $joiners {
+        lappend xj($net) [expr {$x_left - $k * 0.8}]
+        incr k
+    }
+    set x_far [expr {$x_left - ($k - 1) * 0.8}]
+    set k 0
+    foreach net $right_joined {
+        lappend xj($net) [expr {$x_right + $k * 0.8}]
+        incr k
+    }
+    foreach net $nets {
+        set needs [expr {[llength $rows_of($net)] > 1 || $net in $band_nets}]
+        if {$needs && ![info exists xj($net)]} { error "no joiner for $net" }
+        if {!$needs && [info exists xj($net)]} { error "joiner for $net, which has one line" }
+    }
+    foreach net [array names xj] {
+        if {$net ni $nets} { error "joiner for $net, which has no line" }
+    }
+
+    # lines, from the strap farthest left or the joiner to the strap farthest right
+    set y_low 1e9
+    set y_high -1e9
+    foreach net $nets {
+        foreach row $rows_of($net) {
+            set xs $line_ends($row,$net)
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {[info exists xj($net)]} {
+                set x1 [tcl::mathfunc::min $x1 {*}$xj($net)]
+                set x2 [tcl::mathfunc::max $x2 {*}$xj($net)]
             }
             # room for a port label on a line with one strap
             set x1 [expr {min($x1, $x2 - 1.5)}]
             set y [line_y $row $net]
             set ::line_left($row,$net) [expr {$x1 - 0.25}]
             rect metal3 [expr {$x1 - 0.25}] [expr {$y - 0.2}] [expr {$x2 + 0.25}] [expr {$y + 0.2}]
-            lappend ys $y
+            lappend ys($net) $y
+            if {![info exists row_end($row)] || $x2 > $row_end($row)} { set row_end($row) $x2 }
+            set y_low [expr {min($y_low, $y)}]
+            set y_high [expr {max($y_high, $y)}]
         }
-        if {$net in $band_nets} {
-            set bus_left($net) $xj
-            lappend ys [bus_y low $net] [bus_y high $net]
+    }
+
+    # shields over each row's length, out to the farthest joiner
+    foreach row {low2 low1 high1 high2} {
+        set list [expr {[string index $row end] eq "1" ? $lines_1 : $lines_2}]
+        foreach k [lsearch -exact -all $list shield] {
+            set y [expr {$::row_ref($row) + [direction $row] * (1.3 + $k * 0.8)}]
+            rect metal3 [expr {$x_far - 0.25}] [expr {$y - 0.2}] [expr {$row_end($row) + 0.25}] [expr {$y + 0.2}]
+            lappend ys(vss) $y
         }
-        if {$joined} {
-            set ys [lsort -real $ys]
-            rect metal4 [expr {$xj - 0.2}] [lindex $ys 0] [expr {$xj + 0.2}] [lindex $ys end]
-            foreach y $ys { via3 $xj $y }
-            if {$right < 0} { incr k }
+    }
+
+    # the band's vss bus out to the farthest vss joiner
+    foreach half {low high} { lappend ys(vss) [bus_y $half vss] }
+    set bus_left(vss) [tcl::mathfunc::min {*}$xj(vss)]
+
+    # joiners: vss over the whole height of the lines, every other net over its own lines
+    foreach net [array names xj] {
+        if {$net eq "vss"} {
+            set y1 $y_low
+            set y2 $y_high
+        } else {
+            set y1 [tcl::mathfunc::min {*}$ys($net)]
+            set y2 [tcl::mathfunc::max {*}$ys($net)]
+        }
+        foreach x $xj($net) {
+            rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.25}] [expr {$x + 0.2}] [expr {$y2 + 0.25}]
+            foreach y $ys($net) { via3 $x $y }
         }
     }
 }

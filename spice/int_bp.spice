@@ -179,8 +179,10 @@ xcinn_3 brn cinan sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn_4 brn cinan sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsinp cinap inp p1d p1db vdd vss tgate
 xsinn cinan inn p1d p1db vdd vss tgate
-xsirp cinap vcmo p2d p2db vdd vss tgate
-xsirn cinan vcmo p2d p2db vdd vss tgate
+* The input plates are shorted to each other in p2, not each to vcmo, so the input's common mode brings no
+* charge to X or to vcmo. One tgate in each half's row keeps the halves alike.
+xsicp cinap cinan p2d p2db vdd vss tgate
+xsicn cinan cinap p2d p2db vdd vss tgate
 
 * Cd, crossed from the own output: 3 units and 2 small ones fixed (0.834 of nominal), the Q bank beside it
 * (15 fF a step, 2 % of Cd), 0.77 pF in all at code 8

@@ -347,3 +347,34 @@ each measured at tt with int_bp extracted and described in the entries above:
 The clean-clone CI at commit 129b777 then took 1,199 s and 7,279 CPU-seconds (121 CPU-minutes), with every
 row, corner and mismatch sample of the earlier run. The README keeps the table of bench, runs and
 CPU-minutes.
+
+## HD3 at -54.5 dBc at ff, 1.62 V, 85 C with the input common mode off vdd/2
+
+The specification's hd3 row binds over 1.62 to 1.98 V, and the datasheet allows an input common mode of
+vdd/2 +- 0.2 V, but the five corners put ff at 1.98 V only and the tone bench drove the input at vdd/2.
+At ff with 1.62 V and 85 C, codes 6/10 (the trim's at ff) and 1.00 Vpp out, HD3 read -54.5 dBc with the
+input at vdd/2 - 0.2 V, -60.0 dBc at vdd/2 and -68.4 dBc at vdd/2 + 0.2 V (tone bench, one `signoff sim`
+run each, int_bp extracted). The rows hd3_cm_low and hd3_cm_high now hold that corner.
+
+Three causes took the headroom of int_bp's NMOS cascodes there, all of them moving its output common mode
+down:
+- The layout script placed its joiners in alphabetical order, so p1 ran 0.4 um from cmfb for 207 um
+  (21.5 fF). Each p1 edge kicked cmfb, and int_bp's output common mode dipped about 40 mV in every p1.
+- The layout drew the OTA's tail and top sources with 17 and 20.8 um fingers, where the schematic has
+  8 um. With the schematic's bias_gen setting vbcm, the drawn OTA needed cmfb 27 mV lower than the
+  schematic's (an operating-point deck of ota_fc at this corner with each device group given the drawn
+  finger count: the tail alone 17 mV, the top sources 7 mV). A switched-capacitor CMFB sets the output
+  common mode at vcmo + (cmfb - vbcm), so that offset reached the output whole.
+- Cin's input plates were reset to vcmo each in p2, so every cycle they carried Cin (vcm_in - vcmo) into
+  vcmo. cm_ref's divider then moved vcmo by 0.24 of the input's offset (738 mV at vdd/2 - 0.2 V, 835 mV at
+  vdd/2 + 0.2 V), and both CMFBs took the outputs with it. The resets of C13, Cd and Cf1 carried int_bp's
+  own offset into vcmo the same way.
+
+The joiners and the lines beside the rows now stand in tables written by hand, with vss between the clocks
+and every analog line (p1 to cmfb 1.2 fF, bpp and bpn to cmfb 55.5 and 55.7 fF, to vcmi 16.8 and 17.1 fF in
+the extraction). The tail and top sources are drawn with the schematic's 8 um fingers. Cin's input plates
+are shorted to each other in p2 by one tgate in each half's row, so the input's common mode brings no
+charge to X or to vcmo. With the three changes the same runs read HD3 -82.2 dBc at vdd/2 - 0.2 V and
+-83.0 dBc at vdd/2 + 0.2 V, int_bp's output common mode 0.793 and 0.799 V at the end of p1 against vdd/2 of
+0.81 V, and its step between the phase ends under 0.1 mV. At tt the tone reads -100.6 dBc with the output
+common mode at 0.905 V in both phases. The row cm_step holds that step under 10 mV at every corner.

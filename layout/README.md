@@ -24,25 +24,33 @@ running beside another capacitor's driven plate. Bottom plates (c1, metal 3) fac
 
 Left of the array, two rows of devices sit on each side of the band: the p side above, the n side
 below, as mirror images. Row 1 holds the OTA's input pair, the switches and the bank's switches and
-inverters, and reaches the band directly. The pair is a cross quad with a dummy at each end, in its own
+inverters, and reaches the band directly. Each half's row holds one of the two tgates that short Cin's
+input plates to each other in p2. The pair is a cross quad with a dummy at each end, in its own
 well on the tail, and each side's row holds half of both transistors. On the p side, row 1 ends with the
 30 um resistor from vbn to the sinks' gate (vbq), laid along the row. Row 2 holds the OTA's output
 branch and the CMFB. The fold sinks form a cross quad like the pair, and so do their degeneration
 resistors, each drawn as two halves of W 10.5 um in parallel, so foldp, foldn, sp and sn run on both
 sides. Each side's two 22 um output MIMs sit between its cascodes, at the output node. Clocks,
-references and supplies run on lines beside the rows and enter from the left, where every port is
-labelled. The band carries no clock. The fold nodes' lines run on either side of the tail's, so both
-see the same coupling. The OTA's inner nets (tail, foldp, foldn, topp, topn, sp, sn, vbq) are labelled
+references and supplies run on metal-3 lines beside the rows and enter from the left, where every port
+is labelled, and metal-4 joiners at the far left tie each net's lines together. The order of the lines
+beside each row and of the joiners is written out by hand in the script's header, and nothing is
+sorted. A vss line or joiner runs between the clocks and every output, reference and bias line, cmfb sits
+between the joiners of bpp and bpn, and the lines beside the two halves are mirror images, each half's
+own output next to vcmi. The band carries no clock. The fold nodes' lines run on either side of the
+tail's, so both see the same coupling. The OTA's inner nets (tail, foldp, foldn, topp, topn, sp, sn, vbq) are labelled
 with their schematic names too, since benches probe them on the extracted netlist (xota_tail there).
 
 ## Sizes
 
 The OTA's sizes are in the script's header, as total W and L from xschem/ota_fc.sch with the number of
-fingers drawn, so a change there is one edit. Every finger is one transistor in the extracted netlist,
-and that count sets the simulation time of every bench on the extracted core. The fingers are therefore
-as wide as the rows allow: row 1 is 26.5 um high for the pair's 24.5 um fingers, row 2 is 25 um for
-the output MIMs and takes the sinks' 21 um fingers. The script stops with an error when a device does not
-fit its row.
+fingers drawn, so a change there is one edit. Every finger is one transistor in Magic's extraction, and
+`make merged` joins them again into one device a transistor for simulation. The pair and the sinks take
+fingers as wide as the rows allow: row 1 is 26.5 um high for the pair's 24.5 um fingers, row 2 is 25 um
+for the output MIMs and takes the sinks' 21 um fingers. The tail and the top sources keep the schematic's
+8 um fingers, because their current sets the output common mode through the CMFB. Drawn with 17 and
+20.8 um fingers, they made int_bp's OTA need cmfb 27 mV lower than the schematic's at ff, 1.62 V, 85 C,
+and its output common mode sat that much further under vcmo. The script stops with an error when a
+device does not fit its row.
 
 Fingers above 7 um share the models' top bin. The tgate nfets (one 20 um finger drawn, 5 um fingers in
 the schematic) and the NMOS cascodes (13 um drawn, 6.5 um in the schematic) therefore use another bin in
@@ -61,10 +69,10 @@ from `make netlist` (now signoff/int_bp.toml).
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck (feol, beol, offgrid) and Magic's full rules | no errors |
-| LVS, Magic and netgen | match, the schematic's 336 devices and 27 ports |
+| LVS, Magic and netgen | match |
 | LVS with tests/faults/int_bp_bank_unit_side.patch applied | fails, one bank unit short |
-| area, bounding box | 580.5 x 239.9 um, 0.139 mm2 |
-| extracted netlist | 292 transistors (4 of them the pair's dummies), 318 MIMs with the dummies, 5 resistors |
+| area, bounding box (signoff's int_bp.area_um2) | 146,700 um2 |
+| extracted netlist | 344 transistors (4 of them the pair's dummies), 318 MIMs with the dummies, 5 resistors |
 
 The schematic of int_bp has 99 transistors. Magic's extraction (capacitance only) gives these wiring
 capacitances on the p side. The n side is within 6% of each. The part to the net's own capacitor is
@@ -76,11 +84,13 @@ moves Cf1 over C25 by -0.5%.
 | xp | 401 fF | 252 fF (C13) | 20 fF |
 | c25xp | 691 fF | 555 fF (C25) | 32 fF |
 | brp | 477 fF | 262 fF (Cf1, Cin, Cd) | 158 fF |
-| bpp | 369 fF | | 121 fF |
-| lpn (input of Cf1) | 35 fF | | 3 fF |
-| xota_foldp | 254 fF | | 21 fF |
+| bpp | 379 fF | | 143 fF |
+| lpn (input of Cf1) | 36 fF | | 3 fF |
+| xota_foldp | 255 fF | | 21 fF |
 
-We ran the ring-down at tt (codes 8/8) on the extracted int_bp, with the rest of the biquad on
-its schematics. It rings at 492.67 kHz with Q 5.042, against 494.05 kHz and Q 5.012 for the whole
-biquad on schematics with int_bp's estimated loads. Run side by side on a shared machine, the extracted
-core took 5 min 4 s and the schematic 2 min 17 s. No other corner, and no trim, was run on this layout.
+The couplings that the line order governs read, in the same extraction: p1 to cmfb 1.2 fF (21.5 fF while
+the joiners stood in alphabetical order), bpp and bpn to cmfb 55.5 and 55.7 fF, and bpp and bpn to vcmi
+16.8 and 17.1 fF.
+
+Every whole-biquad bench simulates this extraction with its fingers merged; the README's results give
+the figures of the CI run.
