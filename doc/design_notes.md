@@ -378,3 +378,14 @@ charge to X or to vcmo. With the three changes the same runs read HD3 -82.2 dBc 
 -83.0 dBc at vdd/2 + 0.2 V, int_bp's output common mode 0.793 and 0.799 V at the end of p1 against vdd/2 of
 0.81 V, and its step between the phase ends under 0.1 mV. At tt the tone reads -100.6 dBc with the output
 common mode at 0.905 V in both phases. The row cm_step holds that step under 10 mV at every corner.
+
+## The OTA loop bench lost its operating point at ff_cold once Cin's plates floated
+
+With Cin's input plates shorted to each other in int_bp's phase-o network, the pair had no DC path in the
+frozen loop deck (`benches/ota_loops.spice`), since the tgate's junctions leak almost nothing at -40 C. At
+ff_cold every gmin and source step failed, ngspice fell back to a transient operating point, and the
+phase-e loop of the same deck found no unity-gain crossing, so pm, cm_pm, ota_gain, ota_tail and the model
+bench gave no value there (CI run at commit 3fab9c1). A 1 GOhm resistor from each plate to vcmo, noiseless,
+now gives the operating point the plates' common mode and is open at the loop's frequencies. The five
+corners then read pm 82.7 to 84.7 deg and cm_pm 86.3 to 88.1 deg (ota_ac bench), and dr is unchanged at
+68.13 dB at ff_hot (noise bench).
