@@ -125,9 +125,11 @@ xcinn brn cinan sky130_fd_pr__cap_mim_m3_1 w=10 l={cin_bp/cap_per_um-0.15}
 xsicp cinap cinan vdd vss vdd vss tgate
 xsicn cinan cinap vdd vss vdd vss tgate
 * The input plates float as a pair in p2, and at ff_cold the operating point found no level for them. These
-* resistors give it the common mode that the input left there, and are open at the loop's frequencies.
-rcinp cinap vcmo 1g noisy=0
-rcinn cinan vcmo 1g noisy=0
+* resistors give it the common mode that the input left there, and are open at the loop's frequencies. At
+* 1 GOhm the tgates' junction leakage still lifted the plates to 1.28 V at ss, 1.98 V, -40 C, and the
+* operating point failed there.
+rcinp cinap vcmo 10meg noisy=0
+rcinn cinan vcmo 10meg noisy=0
 
 xcdp brp cdap sky130_fd_pr__cap_mim_m3_1 w=10 l={cd_bp/cap_per_um-0.15}
 xcdn brn cdan sky130_fd_pr__cap_mim_m3_1 w=10 l={cd_bp/cap_per_um-0.15}

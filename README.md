@@ -29,9 +29,10 @@ still gives an exact Q.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` at commit 129b777, 2026-12-25): `signoff run
+Every figure below comes from one clean-clone CI run (`.ci/run` at commit 34bfd79, 2026-12-26): `signoff run
 signoff/isebiq.toml` at the five corners of the specification, tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), and `signoff run signoff/int_bp.toml`. In every
+85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), with the hd3_cm rows at ff_hot moved to 1.62 V,
+and `signoff run signoff/int_bp.toml`. In every
 whole-biquad bench int_bp is the drawn core as Magic extracted it (capacitance only) with its parallel
 fingers merged (`make merged`), and the other blocks are schematics with estimated wire loads ("extracted"
 below). signoff's tables say "on the schematic" for these, because the configuration is of kind models.
@@ -39,20 +40,23 @@ The range is the least and greatest value over the corners. `doc/datasheet.md` g
 
 | row | figure | limit | result | source |
 |---|---|---|---|---|
-| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 492.65 kHz | extracted |
-| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 491.06 to 493.29 kHz | extracted |
-| f0_trim | f0 after trim (both configurations) | 492.5 to 507.5 kHz | 497.93 to 502.05 kHz | extracted |
-| q_trim | Q after trim | 4.8 to 5.2 | 4.971 to 5.040 | extracted |
-| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.968 to 4.971 | extracted |
-| hd3 | HD3 at 500 kHz, Hann-windowed capture | at most -60 dBc | -97.9 to -75.5 dBc | extracted |
-| hd3_swing | output swing for hd3 | 1.00 to 1.05 Vpp | 1.017 to 1.032 Vpp | extracted |
-| hd3_stretch | HD3, stretch | at most -66 dBc | -75.5 dBc worst (met) | extracted |
+| ring_tt | f0 before trim, codes 8/8, tt | 485 to 515 kHz | 492.70 kHz | extracted |
+| ring_all | f0 before trim, codes 8/8 | 465 to 535 kHz | 491.18 to 493.33 kHz | extracted |
+| f0_trim | f0 after trim (both configurations) | 492.5 to 507.5 kHz | 497.99 to 502.05 kHz | extracted |
+| q_trim | Q after trim | 4.8 to 5.2 | 4.969 to 5.040 | extracted |
+| q_trim_mc | Q after trim, 5 mismatch samples at tt | 4.8 to 5.2 | 4.969 to 4.971 | extracted |
+| hd3 | HD3 at 500 kHz, Hann-windowed capture, at the five corners | at most -60 dBc | -101.7 to -85.6 dBc | extracted |
+| hd3_swing | output swing for hd3 | 1.00 to 1.05 Vpp | 1.018 to 1.032 Vpp | extracted |
+| hd3_stretch | HD3, stretch, at the five corners | at most -66 dBc | -85.6 dBc worst (met) | extracted |
+| hd3_cm_low | HD3 at ff, 1.62 V, 85 C, codes 6/10, input common mode vdd/2 - 0.2 V | at most -60 dBc | -82.2 dBc | extracted |
+| hd3_cm_high | the same, input common mode vdd/2 + 0.2 V | at most -60 dBc | -83.0 dBc | extracted |
+| hd3_cm_swing | output swing of those two runs | 1.00 to 1.05 Vpp | 1.007 Vpp | extracted |
 | dr | dynamic range over 450 to 550 kHz | at least 66 dB | 68.13 (ff_hot) to 70.58 dB | estimate from kT/C and .noise, int_bp extracted |
 | pm | OTA phase margin, both integrators in both phases | at least 60 deg | 82.7 to 84.7 deg | schematic |
 | cm_pm | CM loop phase margin, same four loops | at least 45 deg | 86.3 to 88.1 deg | schematic |
-| power | supply power, clock running, tt | at most 5.5 mW | 4.83 mW | extracted |
+| power | supply power, clock running, tt | at most 5.5 mW | 4.91 mW | extracted |
 | startup | bias start-up after a fast and a slow supply ramp | at most 5 us | 0 to 1.33 us | schematic |
-| model_agree | model f0 against the transistors' | within 1 % | 0.006 to 0.043 % | model against extracted |
+| model_agree | model f0 against the transistors' | within 1 % | 0.006 to 0.020 % | model against extracted |
 | q_a40 | Q with A = 40 dB, after the model's own trim, stretch | 4.8 to 5.2 | 5.001 to 5.049 | model |
 | drc, lvs, pex | int_bp's layout: Magic and KLayout DRC, netgen LVS, extraction | clean, match | 0 errors, match | layout |
 | faults | three planted faults (two circuit, one layout) | each caught | 3 of 3 caught | both configurations |
@@ -62,6 +66,12 @@ ff_cold, from its estimate at 1.8 V and 27 C with the corner's process. The mode
 with the same parameters, reads Q 4.508 to 4.595 at A = 40 dB: the C13 integrators keep Q within 1 % of 5
 where the LDI loop loses 8 to 10 %.
 
+The five corners put ff at 1.98 V only. The hd3_cm rows take the hd3 row to the crossing that the fast
+corners leave out, ff at 1.62 V and 85 C (res and cap low), at both ends of the input common-mode range with
+the codes that the trim chooses at ff, on a bench of their own (tone_cm) that runs the tone bench's
+command. There HD3 reads -82.2 and -83.0 dBc, inside the stretch row too. With the input at vdd/2 a `signoff
+sim` run of the tone at that point, at commit 3fab9c1, read -82.4 dBc at 1.007 Vpp.
+
 The project's own rows hold the block budgets and the benches' own checks:
 
 | row | figure | limit | result | source |
@@ -69,12 +79,13 @@ The project's own rows hold the block budgets and the benches' own checks:
 | ota_gain | OTA DC gain, loaded | at least 45 dB | 51.7 to 57.2 dB | schematic |
 | ota_gbw | OTA gain-bandwidth product at 2 MHz | at least 60 MHz | 55.7 to 99.4 MHz (missed at ss_hot; pending, three attempts) | schematic |
 | ota_tail | OTA tail headroom | at least 0.25 V | 0.260 to 0.831 V | schematic |
-| ota_settle | output settling in the last 5 ns of each phase, clocked tone | at most 0.1 % | 0.007 to 0.065 % | extracted |
-| ota_headroom | least Vds - Vdsat of every OTA current source, clocked tone | at least 0 mV | 57.5 to 126.6 mV | extracted |
-| ota_settle_swing | swing of that tone | at least 0.95 Vpp | 1.017 to 1.032 Vpp | extracted |
-| powerup_cm | output common mode settled within 10 mV after a 1 us supply ramp, no preset | at most 10 us | 3.19 to 3.94 us | extracted |
-| noise_probe | probe gain at B over the estimate's transfer, phases o and e, tt | 0.8 to 1.25 | 1.052 | extracted |
-| probe_switch_share | share of C25's X-switch charge that stays in the state, tt | at most 0.05 | 0.0094 | extracted |
+| ota_settle | output settling in the last 5 ns of each phase, clocked tone | at most 0.1 % | 0.010 to 0.060 % | extracted |
+| ota_headroom | least Vds - Vdsat of every OTA current source, clocked tone | at least 0 mV | 57.9 to 122.7 mV | extracted |
+| ota_settle_swing | swing of that tone | at least 0.95 Vpp | 1.018 to 1.032 Vpp | extracted |
+| cm_step | int_bp's output common mode, end of p1 against end of p2, clocked tone | at most 10 mV | 0.15 to 1.79 mV | extracted |
+| powerup_cm | output common mode settled within 10 mV after a 1 us supply ramp, no preset | at most 10 us | 3.44 to 4.94 us | extracted |
+| noise_probe | probe gain at B over the estimate's transfer, phases o and e, tt | 0.8 to 1.25 | 1.051 | extracted |
+| probe_switch_share | share of C25's X-switch charge that stays in the state, tt | at most 0.05 | 0.0068 | extracted |
 | tgate_ron | tgate R_on over 0.3 to 1.3 V | at most 480 Ohm | 71 to 407 Ohm | schematic |
 | clk_nonoverlap | p1/p2 non-overlap | 1.5 to 4 ns | 1.71 to 3.64 ns | schematic |
 | clk_lag_min, clk_lag_max | lag of p1d, p2d | 0.5 to 1 ns | 0.552 to 0.966 ns | schematic |
@@ -82,21 +93,18 @@ The project's own rows hold the block budgets and the benches' own checks:
 | clk_power | clock generator power | at most 0.3 mW | 0.078 to 0.153 mW | schematic |
 
 "schematic" rows are block benches; ota_ac carries int_bp's wire loads from its extraction. int_bp's
-area from signoff is 139,264 um2 (580.5 x 239.9 um).
+area from signoff is 146,700 um2 (603.5 x 243.1 um).
 
-The tone bench also prints the gain at 500 kHz, 0.575 to 0.703 dB, and int_bp's output common mode at the
-end of p1 and of p2, which differ by 34 to 50 mV. The power-up bench shows int_bp's output common mode
-settling 66 to 74 mV under vcmo at the end of p1 and 21 to 34 mV under it at the end of p2, and int_lp's
-within 7 mV of vcmo. These are known defects of int_bp's drawn wiring (the p1 line runs beside cmfb) and
-carry no row yet.
+The tone bench also prints the gain at 500 kHz, 0.578 to 0.704 dB. The power-up bench shows int_bp's
+output common mode settling within 13 mV of vcmo at both phase ends and int_lp's within 9 mV.
 
 `make crossings` ran each block's shortest bench at four crossings of the ranges (ff at 1.62 V and 85 C, ss
 at 1.98 V and -40 C, and ss and ff with res and cap on the opposite side), with int_bp extracted in the
-ring-down, on the earlier benches (Magic's unmerged netlist and an 8 us start; the circuit is the same).
-Every row held there but ota_gbw at ff with res and cap high (57.6 MHz). The table is in `doc/crossings.md`.
-HD3 against output swing from 0.5 to 2 Vpp at tt and ss_hot is in `doc/hd3_swing.md` (`make hd3-swing`, outside
-CI, int_bp extracted): the hd3 row's -60 dBc still holds at 1.49 Vpp at ss_hot (-67.0 dBc) and at 2 Vpp at tt
-(-72.6 dBc), and ss_hot reaches -57.6 dBc at 1.98 Vpp.
+ring-down, on 2026-12-26 on the circuit of the CI run above. Every row held there but ota_gbw at ff with res
+and cap high (57.6 MHz). The table is in `doc/crossings.md`. HD3 against output swing from 0.5 to 2 Vpp at tt
+and ss_hot is in `doc/hd3_swing.md` (`make hd3-swing`, outside CI, int_bp extracted, the same day): the hd3
+row's -60 dBc holds up to 2 Vpp at both corners, -87.1 dBc at tt and -65.2 dBc at ss_hot (1.98 Vpp).
+`make response` and `make trim-spread` were rerun the same day (`doc/response.md`, `doc/trim_spread.md`).
 
 The dynamic range is an estimate, because ngspice has no periodic noise analysis and its devices make no
 noise in a transient. The noise bench (`isebiq/noisebench.py`) reads every capacitor from the netlist and
@@ -104,7 +112,7 @@ adds four terms, each through its own discrete-time transfer to the output: the 
 branches, the OTAs' phase-e noise frozen at the outputs, the OTAs' phase-o noise at the summing nodes
 (integrated like a branch charge), and the share of the charge that C25's X-side switch freezes that stays
 in the state, taken as 0.05. The probe bench checks those transfers on the extracted int_bp: an error gated
-into the summing nodes in each phase, and a charge moved onto C25's X plate as p1 opens, of which 0.0094
+into the summing nodes in each phase, and a charge moved onto C25's X plate as p1 opens, of which 0.0068
 stays at tt.
 
 The one open row, the OTA's GBW budget at ss_hot with its three recorded attempts, is listed in
@@ -113,34 +121,36 @@ The one open row, the OTA's GBW budget at ss_hot with its three recorded attempt
 ## CI time
 
 The clean-clone run above (`.ci/run` under `/usr/bin/time -v`, cloned into an empty temporary folder with
-an empty HOME, both configurations) took 1,199 s (20.0 minutes) of wall time and 7,279 s (121 CPU-minutes)
-of user time on this machine's 8 cores. The review of the drawn int_bp measured 3,151 s and 323 CPU-minutes
-for the same configurations before the changes below. A second clean-clone run, of commit 86618c9 (the
-datasheet and plots added, no bench changed), printed every row's figure at every corner the same and took
-1,331 s and 8,179 s of user time (136 CPU-minutes); the spread is this machine's from run to run. On a 2-core machine the same work would take at least
-61 minutes of simulation, inside CI's limit of 120 minutes.
+an empty HOME, both configurations) took 1,579 s (26.3 minutes) of wall time and 9,246 s (154 CPU-minutes)
+of user time on this machine's 8 cores, inside the 30 minutes and about 160 CPU-minutes that CI is held to.
+Earlier runs of the same configurations on the machine of that time took 1,199 to 1,331 s and 121 to 136
+CPU-minutes, with five tone runs where there are now seven. Each run takes longer here: a tt ring-down of
+the extracted int_bp ran in 149 s as drawn before the repair of its wiring and in 160 s as drawn now, the
+two started together on this machine, against 103 s a ring-down in the run at 129b777. On a 2-core machine
+the same work would take at least 77 minutes of simulation, inside CI's limit of 120 minutes.
 
 | configuration | bench | runs | CPU-minutes |
 |---|---|---|---|
-| isebiq | trim (5 corners, 5 mismatch samples) | 10 | 33.8 |
-| isebiq | tone | 5 | 28.7 |
-| int_bp | trim | 5 | 19.8 |
-| isebiq | model | 5 | 11.3 |
-| isebiq | powerup | 5 | 9.1 |
-| isebiq | ringdown | 5 | 8.6 |
-| isebiq | clkgen | 5 | 3.9 |
-| isebiq | probe | 1 | 2.3 |
-| isebiq | noise, startup, power, ota_ac, tgate_ron | 21 | 1.6 |
-| isebiq | planted faults (startup, ota_ac) | 10 | 0.7 |
-| both | netlists, layout, DRC, LVS, extraction, the layout fault, tests | - | about 1.5 |
+| isebiq | trim (5 corners, 5 mismatch samples) | 10 | 46.0 |
+| isebiq | tone | 5 | 33.6 |
+| isebiq | tone_cm (the hd3_cm rows) | 2 | 10.2 |
+| int_bp | trim | 5 | 16.8 |
+| isebiq | model | 5 | 13.6 |
+| isebiq | ringdown | 5 | 13.1 |
+| isebiq | powerup | 5 | 9.6 |
+| isebiq | clkgen | 5 | 4.4 |
+| isebiq | probe | 1 | 2.4 |
+| isebiq | noise, startup, power, ota_ac, tgate_ron | 21 | 2.2 |
+| isebiq | planted faults (startup, ota_ac) | 10 | 0.8 |
+| both | netlists, layout, DRC, LVS, extraction, the layout fault, tests | - | about 1.4 |
 
 Each run's CPU time is read from its run folder's file times (one ngspice run on one thread at a time), and
 the last row is the rest of the user time. The levers, each measured and recorded in
-`doc/design_notes.md`: int_bp's extracted netlist with its parallel fingers merged (292 transistors into 103,
-a tt ring-down in 105 s against 164 s); the output common mode preset by initial conditions, so that
-stimuli start at 2 us instead of 8 us, with a power-up bench that shows the macro getting there by itself;
-one clocked run for the tone, settling and headroom rows; and each run's step ceiling set as the coarsest
-that moves its figures by less than a tenth of their margins, shown by a run at half the step.
+`doc/design_notes.md`: int_bp's extracted netlist with its parallel fingers merged (now 344 transistors into
+101); the output common mode preset by initial conditions, so that stimuli start at 2 us instead of 8 us,
+with a power-up bench that shows the macro getting there by itself; one clocked run for the tone, settling
+and headroom rows; and each run's step ceiling set as the coarsest that moves its figures by less than a
+tenth of their margins, shown by a run at half the step.
 
 The ring-down at tt, as `make sim` draws it (`isebiq/plot.py`): the differential output in grey, and in
 red its samples at clk's falling edges, which are the filter's output. Between them the grey trace shows
@@ -173,7 +183,7 @@ means signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, common mode vdd/2, sampled in p1 |
+| inp, inn | in | differential input, common mode vdd/2 +- 0.2 V, sampled in p1 |
 | bpp, bpn | out | band-pass output, valid at clk's falling edge (the end of p1); in p2 it carries C13's charge and must not be sampled |
 | clk | in | 8 MHz, 50 % duty; p1 is high while clk is high |
 | fcode3..fcode0 | in | centre-frequency trim, static, code 8 nominal |
@@ -258,10 +268,12 @@ Every ratio-critical capacitor is a count of one 10 x 10 um cap_mim_m3_1 unit (a
 The schematics hold about 110 pF of MIM: 79 pF in the two integrators, 20 pF of reference decoupling, 8 pF
 at the OTAs' outputs and 2.5 pF in the CMFBs.
 
-int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan): 580.5 x 239.9 um,
-0.139 mm2 (signoff's int_bp.area_um2). The capacitor array takes the right, with the halves in cross quads
+int_bp is drawn by `layout/int_bp.tcl` (`layout/README.md` describes its floorplan): 603.5 x 243.1 um,
+0.147 mm2 (signoff's int_bp.area_um2). The capacitor array takes the right, with the halves in cross quads
 about one centre, a dummy ring and the q bank's small units beside the bus band; the OTA, CMFB and switches
-sit in mirrored rows on the left, with the clocks entering from the left edge. `signoff/int_bp.toml` checks
+sit in mirrored rows on the left, with the clocks entering from the left edge. The order of the lines
+beside the rows and of their joiners is a table written by hand, with vss between the clocks and every
+output, reference and bias line. `signoff/int_bp.toml` checks
 it: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, extraction of
 capacitance only, and f0 after trim on the trim bench with int_bp extracted and the rest on schematics. In
 `signoff/isebiq.toml` int_bp has its layout too, so every whole-biquad bench simulates the extracted core,

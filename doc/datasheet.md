@@ -39,8 +39,8 @@ test of logic or logic fault applies to it.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, common mode vdd/2 +- 0.2 V, sampled by int_bp's input branch at clk's falling edge |
-| bpp, bpn | out | band-pass output, valid at clk's falling edge (the end of p1), with its common mode below vcmo (see Power-up); in p2 it carries C13's charge and must not be sampled |
+| inp, inn | in | differential input, common mode vdd/2 +- 0.2 V (rows hd3_cm_low and hd3_cm_high), sampled by int_bp's input branch at clk's falling edge |
+| bpp, bpn | out | band-pass output, valid at clk's falling edge (the end of p1), common mode within 13 mV of vcmo (see Power-up); in p2 it carries C13's charge and must not be sampled |
 | clk | in | 8 MHz, 50 % duty; p1 is high while clk is high |
 | fcode3..fcode0 | in | centre-frequency trim, static CMOS level, code 8 nominal |
 | qcode3..qcode0 | in | Q trim, static CMOS level, code 8 nominal |
@@ -60,14 +60,14 @@ before. It is the p1d tgates' charge as they open, and the start of p2's C13 cha
 
 | corner | valid from (ns after clk rises) | valid until (ns after clk falls) | step after clk falls (mV, differential) |
 |---|---|---|---|
-| tt | 28.0 | 0.99 | 50.1 |
-| ss_cold | 31.6 | 1.34 | 21.5 |
-| ss_hot | 37.4 | 1.30 | 39.9 |
-| ff_hot | 23.4 | 0.80 | 69.7 |
-| ff_cold | 22.9 | 0.72 | 60.9 |
-| worst | 37.4 | 0.72 | 69.7 |
+| tt | 28.8 | 0.96 | 57.9 |
+| ss_cold | 35.3 | 1.34 | 28.4 |
+| ss_hot | 37.9 | 1.26 | 46.3 |
+| ff_hot | 23.7 | 0.85 | 73.5 |
+| ff_cold | 23.0 | 0.79 | 68.0 |
+| worst | 37.9 | 0.79 | 73.5 |
 
-At 8 MHz clk is high for 62.5 ns, so bpp/bpn hold their value for at least the last 25 ns of p1 and 0.72
+At 8 MHz clk is high for 62.5 ns, so bpp/bpn hold their value for at least the last 24 ns of p1 and 0.79
 ns past clk's falling edge at every corner. A sampling branch must open within that hold. The clkgen bench
 records the delay from clk's rising edge to p1's, 2.10 ns at ff_cold to 4.34 ns at ss_hot (schematic), but
 not the delay at the falling edge, so a next stage on its own clkgen should be checked in its own bench.
@@ -75,16 +75,17 @@ Sampled anywhere in p2, the output carries the step and then C13's charge and re
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run, `.ci/run` on a clean clone at commit 129b777,
-2026-12-25. It ran `signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with 27 of 28 spec items met
+All figures in this section come from one CI run, `.ci/run` on a clean clone at commit 34bfd79,
+2026-12-26. It ran `signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with 31 of 32 spec items met
 and ota_gbw the one open row, and `signoff run signoff/int_bp.toml`, which ended SIGNOFF PASS. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap
-high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ff_cold (ff, 1.98 V, -40 C, res and cap low).
+high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ff_cold (ff, 1.98 V, -40 C, res and cap low). The
+hd3_cm rows run the tone at ff_hot moved to 1.62 V.
 
 Sources:
 
 - "extracted" is a whole-biquad bench with int_bp as Magic extracted it (capacitance only), its parallel
-  fingers merged into one device each by `make merged` (`isebiq/fingers.py`, 292 transistors into 103 in
+  fingers merged into one device each by `make merged` (`isebiq/fingers.py`, 344 transistors into 101 in
   this run), and every other block on its schematic with estimated wire loads. signoff's own tables say
   "met on the schematic", because the configuration is of kind models, but each run's cells.spice holds
   int_bp's netlist ("extracted by the project").
@@ -100,39 +101,53 @@ Filter, codes 8/8 before trim unless stated:
 
 | figure | limit (row) | tt | ss_cold | ss_hot | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| f0 before trim (kHz) | 485 to 515 at tt (ring_tt), 465 to 535 (ring_all) | 492.65 | 493.29 | 493.20 | 491.06 | 491.44 | extracted, ringdown bench |
-| Q before trim | - | 5.041 | 4.974 | 4.987 | 5.098 | 5.093 | extracted, ringdown bench |
+| f0 before trim (kHz) | 485 to 515 at tt (ring_tt), 465 to 535 (ring_all) | 492.70 | 493.33 | 493.31 | 491.18 | 491.43 | extracted, ringdown bench |
+| Q before trim | - | 5.041 | 4.981 | 4.988 | 5.097 | 5.096 | extracted, ringdown bench |
 | trim codes, fcode / qcode | - | 7 / 9 | 7 / 8 | 7 / 8 | 6 / 10 | 6 / 10 | extracted, trim bench |
-| f0 after trim (kHz) | 492.5 to 507.5 (f0_trim, both configurations) | 497.93 | 498.35 | 498.27 | 501.66 | 502.05 | extracted, trim bench |
-| Q after trim | 4.8 to 5.2 (q_trim) | 4.971 | 5.026 | 5.040 | 5.002 | 4.997 | extracted, trim bench |
-| HD3 at 500 kHz (dBc) | at most -60 (hd3), -66 stretch (hd3_stretch) | -96.36 | -75.54 | -86.25 | -88.80 | -97.85 | extracted, tone bench |
-| output swing of that tone (Vpp, differential) | 1.00 to 1.05 (hd3_swing) | 1.026 | 1.017 | 1.018 | 1.031 | 1.032 | extracted, tone bench |
-| gain at 500 kHz (dB) | - | 0.650 | 0.575 | 0.579 | 0.695 | 0.703 | extracted, tone bench |
-| int_bp output common mode at the end of p1 / p2, with the tone (V) | - | 0.823 / 0.864 | 0.725 / 0.762 | 0.727 / 0.761 | 0.916 / 0.966 | 0.919 / 0.969 | extracted, tone bench |
-| int_bp output common mode against vcmo at the end of p1 / p2, settled, no input (mV) | - | -69.0 / -27.1 | -69.2 / -33.8 | -65.9 / -31.4 | -74.3 / -24.0 | -70.6 / -20.8 | extracted, power-up bench |
-| output noise, 450 to 550 kHz (uV rms, differential) | - | 118.5 | 105.1 | 130.6 | 138.7 | 104.6 | estimate, noise bench, int_bp extracted |
-| dynamic range, 1 Vpp to that noise (dB) | at least 66 (dr) | 69.50 | 70.54 | 68.65 | 68.13 | 70.58 | estimate, noise bench, int_bp extracted |
-| noise probe, measured over predicted gain, the phase farther from 1 | 0.8 to 1.25 at tt (noise_probe) | 1.052 | - | - | - | - | extracted, probe bench |
-| noise probe, share of C25's X-switch charge left in the state | at most 0.05 at tt (probe_switch_share) | 0.0094 | - | - | - | - | extracted, probe bench |
-| supply power, clock running (mW) | at most 5.5 at tt (power) | 4.83 | - | - | - | - | extracted, power bench |
-| output common mode settled within 10 mV after a 1 us supply ramp (us) | at most 10 (powerup_cm) | 3.56 | 3.81 | 3.94 | 3.19 | 3.19 | extracted, power-up bench |
+| f0 after trim (kHz) | 492.5 to 507.5 (f0_trim, both configurations) | 497.99 | 498.40 | 498.38 | 501.78 | 502.05 | extracted, trim bench |
+| Q after trim | 4.8 to 5.2 (q_trim) | 4.969 | 5.032 | 5.040 | 5.002 | 4.999 | extracted, trim bench |
+| HD3 at 500 kHz (dBc) | at most -60 (hd3), -66 stretch (hd3_stretch) | -100.64 | -85.64 | -93.05 | -97.27 | -101.70 | extracted, tone bench |
+| output swing of that tone (Vpp, differential) | 1.00 to 1.05 (hd3_swing) | 1.026 | 1.018 | 1.018 | 1.032 | 1.032 | extracted, tone bench |
+| gain at 500 kHz (dB) | - | 0.653 | 0.578 | 0.583 | 0.697 | 0.704 | extracted, tone bench |
+| int_bp output common mode at the end of p1 / p2, with the tone (V) | - | 0.905 / 0.905 | 0.795 / 0.797 | 0.797 / 0.798 | 1.010 / 1.009 | 1.011 / 1.009 | extracted, tone bench |
+| int_bp output common mode step, end of p1 against end of p2 (mV) | at most 10 (cm_step) | 0.86 | 1.68 | 0.15 | 1.48 | 1.79 | extracted, tone bench |
+| int_bp output common mode against vcmo at the end of p1 / p2, settled, no input (mV) | - | -4.9 / -4.7 | -13.0 / -12.1 | -11.9 / -11.0 | +2.0 / +1.1 | +3.7 / +2.9 | extracted, power-up bench |
+| output noise, 450 to 550 kHz (uV rms, differential) | - | 118.4 | 105.0 | 130.5 | 138.6 | 104.6 | estimate, noise bench, int_bp extracted |
+| dynamic range, 1 Vpp to that noise (dB) | at least 66 (dr) | 69.50 | 70.55 | 68.66 | 68.13 | 70.58 | estimate, noise bench, int_bp extracted |
+| noise probe, measured over predicted gain, the phase farther from 1 | 0.8 to 1.25 at tt (noise_probe) | 1.051 | - | - | - | - | extracted, probe bench |
+| noise probe, share of C25's X-switch charge left in the state | at most 0.05 at tt (probe_switch_share) | 0.0068 | - | - | - | - | extracted, probe bench |
+| supply power, clock running (mW) | at most 5.5 at tt (power) | 4.91 | - | - | - | - | extracted, power bench |
+| output common mode settled within 10 mV after a 1 us supply ramp (us) | at most 10 (powerup_cm) | 4.13 | 4.31 | 4.94 | 3.44 | 3.56 | extracted, power-up bench |
 | bias start-up after a supply ramp (us) | at most 5 (startup) | 0.00 | 1.33 | 0.73 | 0.02 | 0.30 | schematic, startup bench |
 
-Q after trim across 5 mismatch samples at tt (q_trim_mc, 4.8 to 5.2) reads 4.9678 to 4.9710 (extracted,
+Q after trim across 5 mismatch samples at tt (q_trim_mc, 4.8 to 5.2) reads 4.9686 to 4.9712 (extracted,
 trim bench), and every sample chose fcode 7 and qcode 9. The trim bench chooses its codes from its
 ring-down at 1.8 V and 27 C with the corner's process, as the tester does at typical, and confirms at the
 corner.
 
-The tone bench drives 0.238 V a side at the source, which puts B at 1.017 to 1.032 Vpp, and the hd3 row
+The tone bench drives 0.238 V a side at the source, which puts B at 1.018 to 1.032 Vpp, and the hd3 row
 is read there. Its gain is that of B's fundamental over the input's at the same instants. int_bp's output
-common mode at the end of each phase is printed by the same run (cm_p1_v, cm_p2_v) and has no row yet. It
-sits 34 to 50 mV lower at the end of p1 than at the end of p2 (cm_step_mv), a defect that Power-up
-describes.
+common mode at the end of each phase is printed by the same run (cm_p1_v, cm_p2_v), and row cm_step holds
+their difference under 10 mV, so that a clock coupled into cmfb shows.
+
+The five corners put ff at 1.98 V only, while the supply may be as low as 1.62 V. The hd3_cm rows run the
+tone bench's command as a bench of their own (tone_cm) at ff with 1.62 V and 85 C (res and cap low), with
+the codes that the trim chooses at ff (6 / 10), at both ends of the input common-mode range:
+
+| input common mode | HD3 (dBc) | limit (row) | output swing (Vpp) | int_bp output common mode at the end of p1 (V) | source |
+|---|---|---|---|---|---|
+| vdd/2 - 0.2 V | -82.19 | at most -60 (hd3_cm_low) | 1.007 | 0.793 | extracted, tone_cm bench |
+| vdd/2 + 0.2 V | -82.96 | at most -60 (hd3_cm_high) | 1.007 | 0.799 | extracted, tone_cm bench |
+
+The swing of both runs is held to 1.00 to 1.05 Vpp by hd3_cm_swing. With the input at vdd/2 the same bench
+read -82.42 dBc at 1.007 Vpp there (one `signoff sim` run at commit 3fab9c1, the same circuit), so the
+stretch row's -66 dBc also holds at that crossing. Cin's input plates are shorted to each other in p2, so
+the input's common mode brings no charge into the summing nodes or onto vcmo.
 
 The noise probe runs on the extracted int_bp at tt. It gates an error into int_bp's summing nodes in
-phase o and in phase e and reads its gain at B against the noise estimate's transfer: 7.395 against 7.030
-in phase o and 7.245 against 7.216 in phase e, so noise_probe reads 1.052. Its third case moves a charge
-from X onto C25's X plate as p1 opens, and 0.0094 of it stays in the state. The noise estimate takes that
+phase o and in phase e and reads its gain at B against the noise estimate's transfer: 7.386 against 7.030
+in phase o and 7.259 against 7.216 in phase e, so noise_probe reads 1.051. Its third case moves a charge
+from X onto C25's X plate as p1 opens, and 0.0068 of it stays in the state. The noise estimate takes that
 share as 0.05, and row probe_switch_share holds the measured share under it. With that share the
 estimate's switch term comes to 1.63 to 2.34 uV over the corners (noise bench).
 
@@ -143,10 +158,10 @@ OTA and clocks (the project's own block rows):
 | OTA DC gain, loaded (dB) | at least 45 (ota_gain) | 55.40 | 57.22 | 57.21 | 51.68 | 52.31 | schematic, ota_ac |
 | OTA gain-bandwidth product at 2 MHz (MHz) | at least 60 (ota_gbw) | 73.6 | 62.4 | **55.7, missed** | 89.2 | 99.4 | schematic, ota_ac |
 | OTA phase margin, both integrators, both phases (deg) | at least 60 (pm) | 82.9 | 84.7 | 83.2 | 83.1 | 82.7 | schematic, ota_ac |
-| CM loop phase margin (deg) | at least 45 (cm_pm) | 87.4 | 87.2 | 88.1 | 87.5 | 86.3 | schematic, ota_ac |
+| CM loop phase margin (deg) | at least 45 (cm_pm) | 87.4 | 87.3 | 88.1 | 87.5 | 86.3 | schematic, ota_ac |
 | OTA tail headroom (V) | at least 0.25 (ota_tail) | 0.555 | 0.260 | 0.481 | 0.831 | 0.636 | schematic, ota_ac |
-| OTA settling over a phase's last 5 ns, clocked, both OTAs (%) | at most 0.1 (ota_settle) | 0.0073 | 0.0270 | 0.0648 | 0.0123 | 0.0225 | extracted, tone bench |
-| least Vds - Vdsat of the OTAs' current sources, clocked (mV) | at least 0 (ota_headroom) | 95.25 | 57.46 | 95.00 | 126.62 | 89.84 | extracted, tone bench |
+| OTA settling over a phase's last 5 ns, clocked, both OTAs (%) | at most 0.1 (ota_settle) | 0.0128 | 0.0307 | 0.0598 | 0.0137 | 0.0103 | extracted, tone bench |
+| least Vds - Vdsat of the OTAs' current sources, clocked (mV) | at least 0 (ota_headroom) | 91.68 | 57.93 | 91.61 | 122.70 | 86.30 | extracted, tone bench |
 | tgate on-resistance, 0.3 to 1.3 V (Ohm) | at most 480 (tgate_ron) | 117 | 407 | 205 | 81 | 71 | schematic, tgate_ron |
 | p1/p2 non-overlap (ns) | 1.5 to 4 (clk_nonoverlap) | 2.49 | 3.30 | 3.64 | 2.07 | 1.71 | schematic, clkgen |
 | lag of p1d, p2d behind p1, p2 (ns) | 0.5 to 1 (clk_lag_min, clk_lag_max) | 0.702 to 0.725 | 0.900 to 0.966 | 0.880 to 0.949 | 0.575 to 0.626 | 0.552 to 0.559 | schematic, clkgen |
@@ -160,15 +175,15 @@ clk is high at every corner (clk_polarity). ota_gbw is missed at ss_hot. It stan
 with three recorded attempts (`doc/design_notes.md`). Settling, the figure that the budget stands for,
 holds at every corner.
 
-`make crossings` ran each block's shortest bench at four crossings of the corner ranges (`doc/crossings.md`).
-It was made on the earlier run, with Magic's unmerged netlist of int_bp and the stimulus at 8 us, and the
-circuit is the same. Every row held there but ota_gbw at ff with res and cap high.
+`make crossings` ran each block's shortest bench at four crossings of the corner ranges (`doc/crossings.md`),
+on 2026-12-26 on the circuit of the CI run above. Every row held there but ota_gbw at ff with res and cap
+high (57.6 MHz).
 
 HD3 against the output swing, from 0.5 to 2 Vpp at tt and ss_hot, is tabled in `doc/hd3_swing.md` and
 drawn in `doc/hd3_swing.png` (`make hd3-swing`, the same tone bench at other drives, outside CI, int_bp
-extracted). HD3 stays under -60 dBc up to 1.49 Vpp at ss_hot (-67.0 dBc there) and up to 2 Vpp at tt (-72.6
-dBc), and ss_hot reaches -57.6 dBc at 1.98 Vpp, so the swing margin of the hd3 row is about 1.5 times at the
-slow, hot corner.
+extracted, run on 2026-12-26 on the circuit of the CI run above). HD3 stays under -60 dBc up to 2 Vpp at
+both corners: -87.1 dBc at 2.00 Vpp at tt and -65.2 dBc at 1.98 Vpp at ss_hot, where settling reads 0.18 %
+against the ota_settle row's 0.1 %.
 
 ## Trim
 
@@ -202,16 +217,15 @@ the 20 samples below.
 ## Spreads before and after trim
 
 `make trim-spread` ran the tester's trim on 20 fixed-seed mismatch samples at tt (signoff's seeds 1 to 20,
-of which the first five are q_trim_mc's). It was made on the earlier run, on 2026-12-25, with Magic's
-unmerged netlist of int_bp and the stimulus at 8 us. Nothing in the circuit has changed since. Every sample
-ran, and `doc/trim_spread.md` lists each with its run.
+of which the first five are q_trim_mc's), on 2026-12-26, on the circuit of the CI run above, with int_bp
+extracted and its fingers merged. Every sample ran, and `doc/trim_spread.md` lists each with its run.
 
 | figure | mean | sigma | least | greatest | unit |
 |---|---|---|---|---|---|
-| f0 before trim, codes 8/8 | 492.653 | 0.042 | 492.584 | 492.726 | kHz |
-| Q before trim, codes 8/8 | 5.0392 | 0.0011 | 5.0369 | 5.0417 | |
-| f0 after trim | 497.932 | 0.046 | 497.850 | 498.008 | kHz |
-| Q after trim | 4.9684 | 0.0012 | 4.9656 | 4.9704 | |
+| f0 before trim, codes 8/8 | 492.700 | 0.062 | 492.552 | 492.794 | kHz |
+| Q before trim, codes 8/8 | 5.0415 | 0.0008 | 5.0396 | 5.0429 | |
+| f0 after trim | 497.985 | 0.057 | 497.851 | 498.075 | kHz |
+| Q after trim | 4.9696 | 0.0011 | 4.9679 | 4.9718 | |
 
 No sample fell outside f0_trim (492.5 to 507.5 kHz) or q_trim (4.8 to 5.2) after trim. The spread is small
 because every ratio is set by counts of one 10 x 10 um MIM unit (3 to 50 a capacitor, and 2.62 um units for
@@ -220,19 +234,19 @@ the mismatch: after trim f0 sits 0.4 % below 500 kHz and Q 0.6 % below 5 at tt.
 
 ## Power and area
 
-Supply power with the clock running and no input, at tt, is 4.83 mW (power bench, extracted). It is the
-mean supply current from 1 to 3 us, once the preset common mode has settled, 2.682 mA at 1.8 V. The clock
+Supply power with the clock running and no input, at tt, is 4.91 mW (power bench, extracted). It is the
+mean supply current from 1 to 3 us, once the preset common mode has settled, 2.726 mA at 1.8 V. The clock
 generator's own share is 0.106 mW at tt and at most 0.153 mW over the corners (clkgen bench, schematic),
 and bias_gen draws 113 uA at tt (the startup bench's conducting state, schematic). The power row is judged
 at tt alone, and the whole macro's power was not run at the other corners.
 
 | part | area | source |
 |---|---|---|
-| int_bp | 580.5 x 239.9 um, 0.139 mm2 (int_bp.area_um2 = 139264 um2) | drawn, `signoff run signoff/int_bp.toml` |
+| int_bp | 603.5 x 243.1 um, 0.147 mm2 (int_bp.area_um2 = 146700 um2) | drawn, `signoff run signoff/int_bp.toml` |
 | int_lp | about 0.14 mm2 | estimate: the same OTA, CMFB and switches as int_bp, and 95 capacitor units a side against int_bp's 95 and its small units |
 | reference decoupling (20 pF of MIM) | about 0.015 mm2 | estimate: 2.06 fF/um2 with half again for spacing |
 | clkgen, bias_gen, cm_ref | about 0.02 mm2 | estimate, an allowance; not drawn |
-| macro | about 0.31 mm2 | estimate, before the macro's ring and its wiring |
+| macro | about 0.32 mm2 | estimate, before the macro's ring and its wiring |
 
 ## Power-up
 
@@ -245,17 +259,15 @@ level, which is the mean over the last microsecond of the 15 us run. Row powerup
 
 | corner | settled after the ramp (us) | vcmo (V) | int_bp at the end of p1 (mV against vcmo) | int_bp at the end of p2 (mV) | int_lp at the end of p1 (mV) | int_lp at the end of p2 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 3.56 | 0.885 | -69.0 | -27.1 | +0.4 | +0.2 |
-| ss_cold | 3.81 | 0.783 | -69.2 | -33.8 | -5.2 | -4.5 |
-| ss_hot | 3.94 | 0.785 | -65.9 | -31.4 | -4.8 | -4.3 |
-| ff_hot | 3.19 | 0.989 | -74.3 | -24.0 | +3.7 | +3.0 |
-| ff_cold | 3.19 | 0.986 | -70.6 | -20.8 | +6.9 | +5.6 |
+| tt | 4.13 | 0.904 | -4.9 | -4.7 | -1.6 | -3.0 |
+| ss_cold | 4.31 | 0.796 | -13.0 | -12.1 | -7.4 | -8.6 |
+| ss_hot | 4.94 | 0.801 | -11.9 | -11.0 | -6.7 | -7.6 |
+| ff_hot | 3.44 | 1.008 | +2.0 | +1.1 | +1.4 | -0.7 |
+| ff_cold | 3.56 | 1.003 | +3.7 | +2.9 | +4.9 | +2.7 |
 
-int_lp's output common mode settles within 7 mV of vcmo. int_bp's, which is the macro's output at bpp/bpn,
-settles 66 to 74 mV under vcmo at the end of p1 and 21 to 34 mV under it at the end of p2. This is a known
-defect of int_bp's drawn wiring, where the p1 line couples into cmfb, and it will be repaired with that
-wiring. Until then the output common mode is not vcmo, and a next stage should take its input common mode
-from the end-of-p1 column above.
+int_bp's output common mode, which is the macro's output at bpp/bpn, settles within 13 mV of vcmo at both
+phase ends, and int_lp's within 9 mV. vcmo itself sits 14 mV under vdd/2 at ss_cold and 18 mV over it at
+ff_hot (the table's column against the corner's supply).
 
 ## Model
 
@@ -274,11 +286,11 @@ From the CI run named under Electrical characteristics (model bench):
 
 | corner | A (dB) | cx, int_bp (fF) | f0, transistors (kHz) | f0, model (kHz) | f0 error (%) | Q, transistors | Q, model | Q at A = 40 dB | LDI Q, measured A | LDI Q at A = 40 dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.40 | 615 | 492.653 | 492.727 | 0.015 | 5.041 | 5.049 | 5.001 | 4.947 | 4.551 |
-| ss_cold | 57.22 | 622 | 493.288 | 493.412 | 0.025 | 4.974 | 4.995 | 5.049 | 4.914 | 4.508 |
-| ss_hot | 57.21 | 601 | 493.201 | 493.411 | 0.043 | 4.987 | 4.995 | 5.049 | 4.914 | 4.508 |
-| ff_hot | 51.68 | 614 | 491.061 | 491.229 | 0.034 | 5.098 | 5.104 | 5.007 | 4.946 | 4.595 |
-| ff_cold | 52.31 | 632 | 491.440 | 491.469 | 0.006 | 5.093 | 5.104 | 5.007 | 4.956 | 4.595 |
+| tt | 55.40 | 615 | 492.700 | 492.727 | 0.006 | 5.041 | 5.049 | 5.001 | 4.947 | 4.551 |
+| ss_cold | 57.22 | 622 | 493.325 | 493.412 | 0.018 | 4.981 | 4.995 | 5.049 | 4.914 | 4.508 |
+| ss_hot | 57.21 | 601 | 493.314 | 493.411 | 0.020 | 4.988 | 4.995 | 5.049 | 4.914 | 4.508 |
+| ff_hot | 51.68 | 614 | 491.183 | 491.229 | 0.009 | 5.097 | 5.104 | 5.007 | 4.946 | 4.595 |
+| ff_cold | 52.31 | 632 | 491.429 | 491.469 | 0.008 | 5.096 | 5.104 | 5.007 | 4.956 | 4.595 |
 
 The Q columns at measured A are at codes 8/8, before trim. The 40 dB columns are at the codes that each
 loop's own ring-down at 8/8 trims to. At A = 40 dB the isebiq loop's Q stays within 1 % of 5, while the LDI
@@ -295,16 +307,15 @@ before the ring window moved, as noted under Trim).
 The ring-down at tt, as `make sim` draws it from the whole biquad (`isebiq/plot.py`, int_bp extracted with
 its fingers merged, stimulus at 2 us): the differential output in grey, and in red its samples at clk's
 falling edges, which are the filter's output. That `make sim` run printed the same f0 and Q as the CI run's
-ringdown bench at tt (492.653 kHz, 5.041).
+ringdown bench at tt (492.700 kHz, 5.041).
 
 ![ring-down at tt](ringdown.png)
 
 The magnitude response at tt from transistor tone runs, one run a frequency from 400 to 600 kHz
 (`make response`, codes 8/8 before trim, a 0.4 Vpp tone, with every point and its run in `doc/response.md`).
-It was made on the earlier run, with Magic's unmerged netlist of int_bp and the stimulus at 8 us, and the
-circuit is the same. The largest measured gain is 0.749 dB at 490 kHz, and the gain is 3 dB below it at
-about 446 and 544 kHz (linear between the measured points), a bandwidth that matches that run's ring-down
-Q of 5.04 at f0 492.7 kHz.
+It was run on 2026-12-26 on the circuit of the CI run above, with int_bp extracted and its fingers merged.
+The largest measured gain is 0.750 dB at 490 kHz, and the gain is 3 dB below it at about 446 and 544 kHz
+(linear between the measured points), a bandwidth that matches the ring-down's Q of 5.04 at f0 492.7 kHz.
 
 ![gain against frequency at tt](response.png)
 
@@ -317,12 +328,12 @@ HD3 against the output swing at tt and ss_hot (`make hd3-swing`, table in `doc/h
 
 ![HD3 against output swing](hd3_swing.png)
 
-int_bp as drawn by `layout/int_bp.tcl` (`make layout-png`), 580.5 x 239.9 um:
+int_bp as drawn by `layout/int_bp.tcl` (`make layout-png`), 603.5 x 243.1 um:
 
 ![int_bp layout](int_bp_layout.png)
 
-f0 and Q of 20 mismatch samples at tt, before and after trim (`make trim-spread`, on the earlier run
-described under Spreads before and after trim):
+f0 and Q of 20 mismatch samples at tt, before and after trim (`make trim-spread`, described under Spreads
+before and after trim):
 
 ![trim spread](trim_spread.png)
 
@@ -341,12 +352,13 @@ described under Spreads before and after trim):
   was made at the other corners.
 - Power: the whole macro's power is run at tt only. The power-up bench runs at every corner but reports
   the settling of the common mode, not the supply current.
-- The output common mode: int_bp's at the end of each phase is printed by the tone and power-up benches but
-  has no row yet, and stays under vcmo until int_bp's wiring is repaired.
+- The output common mode: its step between the phase ends has a row (cm_step), but its distance from vcmo,
+  printed by the power-up bench, has none.
 - The magnitude response and the HD3 spectrum are at tt only, and HD3 against swing at tt and ss_hot only.
-  The other corners have the hd3 row's one tone each.
-- The response, the 20-sample trim spread and the crossings were not rerun with the merged netlist and the
-  2 us start.
+  The other corners have the hd3 row's one tone each, and ff at 1.62 V and 85 C has the hd3_cm rows' two.
+  No tone was run at the other crossings of the supply and temperature ranges (ss at 1.98 V and -40 C, and
+  the MOS corners with res and cap on the opposite side), nor with the input common mode moved at any
+  other corner.
 - The model leaves out settling, slewing, noise, clock feedthrough and the p1d tgates' charge at the end of
   p1. It was compared with the transistors on f0 only (model_agree).
 - ota_gbw, the project's own budget row, is missed at ss_hot and stays open in `signoff/pending`, with its

@@ -385,7 +385,9 @@ With Cin's input plates shorted to each other in int_bp's phase-o network, the p
 frozen loop deck (`benches/ota_loops.spice`), since the tgate's junctions leak almost nothing at -40 C. At
 ff_cold every gmin and source step failed, ngspice fell back to a transient operating point, and the
 phase-e loop of the same deck found no unity-gain crossing, so pm, cm_pm, ota_gain, ota_tail and the model
-bench gave no value there (CI run at commit 3fab9c1). A 1 GOhm resistor from each plate to vcmo, noiseless,
-now gives the operating point the plates' common mode and is open at the loop's frequencies. The five
-corners then read pm 82.7 to 84.7 deg and cm_pm 86.3 to 88.1 deg (ota_ac bench), and dr is unchanged at
-68.13 dB at ff_hot (noise bench).
+bench gave no value there (CI run at commit 3fab9c1). A noiseless resistor from each plate to vcmo now gives
+the operating point the plates' common mode and is open at the loop's frequencies. At 1 GOhm it held the
+five corners, but `make crossings` then found the same failure at ss with 1.98 V and -40 C: the tgates'
+junction leakage lifted the plates to 1.28 V against the resistor. At 10 MOhm the plates sit at vcmo
+there. The five corners read pm 82.7 to 84.7 deg and cm_pm 86.3 to 88.1 deg, the four crossings pm 80.6 to
+83.7 deg (ota_ac bench), and dr is unchanged at 68.13 dB at ff_hot (noise bench).

@@ -4,11 +4,11 @@ Written by `make timing` (isebiq/timing.py) from the ring-down runs of a finishe
 
 | Corner | Valid from (ns after clk rises) | Valid until (ns after clk falls) | Step at clk fall (mV) |
 |---|---|---|---|
-| tt | 28.0 | 0.99 | 50.1 |
-| ss_cold | 31.6 | 1.34 | 21.5 |
-| ss_hot | 37.4 | 1.30 | 39.9 |
-| ff_hot | 23.4 | 0.80 | 69.7 |
-| ff_cold | 22.9 | 0.72 | 60.9 |
-| worst | 37.4 | 0.72 | 69.7 |
+| tt | 28.8 | 0.96 | 57.9 |
+| ss_cold | 35.3 | 1.34 | 28.4 |
+| ss_hot | 37.9 | 1.26 | 46.3 |
+| ff_hot | 23.7 | 0.85 | 73.5 |
+| ff_cold | 23.0 | 0.79 | 68.0 |
+| worst | 37.9 | 0.79 | 73.5 |
 
-Read from `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/tmp/ci.qfKU/isebiq/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
+Read from `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
