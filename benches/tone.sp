@@ -17,7 +17,7 @@ btp inps vicm v = {vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time
 btn inns vicm v = -{vamp}*min(max(time-{tstim}, 0), 4u)/4u*sin(2*pi*500k*max(time-{tstim}, 0))
 
 * macro pins, clocks and both integrators' outputs
-.save v(clk) v(inp) v(inn) v(vdd) v(bpp) v(bpn) v(xdut.p1) v(xdut.p2) v(xdut.lpp) v(xdut.lpn) v(xdut.vcmo)
+.save v(clk) v(inp) v(inn) v(vdd) v(bpp) v(bpn) v(xdut.p1) v(xdut.p2) v(xdut.lpp) v(xdut.lpn)
 
 * Each OTA's nodes under both names: xota.tail on a schematic, xota_tail in an extraction. ngspice
 * keeps the ones that exist and drops the others without a word, and isebiq/settle.py picks by name.
