@@ -29,13 +29,12 @@ still gives an exact Q.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` at commit 34bfd79, 2026-12-26): `signoff run
+Every figure below comes from one clean-clone CI run (`.ci/run` at commit 2934bf7, 2026-12-26): `signoff run
 signoff/isebiq.toml` at the five corners of the specification, tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), with the hd3_cm rows at ff_hot moved to 1.62 V,
-and `signoff run signoff/int_bp.toml`. In every
-whole-biquad bench int_bp is the drawn core as Magic extracted it (capacitance only) with its parallel
-fingers merged (`make merged`), and the other blocks are schematics with estimated wire loads ("extracted"
-below). signoff's tables say "on the schematic" for these, because the configuration is of kind models.
+and `signoff run signoff/int_bp.toml`. In every whole-biquad bench int_bp is the drawn core as Magic
+extracted it (capacitance only) with its parallel fingers merged (`make merged`), and the other blocks are
+schematics with estimated wire loads ("extracted" below). signoff's tables say "on the schematic" for these, because the configuration is of kind models.
 The range is the least and greatest value over the corners. `doc/datasheet.md` gives every corner's figure.
 
 | row | figure | limit | result | source |
@@ -121,28 +120,30 @@ The one open row, the OTA's GBW budget at ss_hot with its three recorded attempt
 ## CI time
 
 The clean-clone run above (`.ci/run` under `/usr/bin/time -v`, cloned into an empty temporary folder with
-an empty HOME, both configurations) took 1,579 s (26.3 minutes) of wall time and 9,246 s (154 CPU-minutes)
-of user time on this machine's 8 cores, inside the 30 minutes and about 160 CPU-minutes that CI is held to.
-Earlier runs of the same configurations on the machine of that time took 1,199 to 1,331 s and 121 to 136
-CPU-minutes, with five tone runs where there are now seven. Each run takes longer here: a tt ring-down of
-the extracted int_bp ran in 149 s as drawn before the repair of its wiring and in 160 s as drawn now, the
-two started together on this machine, against 103 s a ring-down in the run at 129b777. On a 2-core machine
-the same work would take at least 77 minutes of simulation, inside CI's limit of 120 minutes.
+an empty HOME, both configurations) took 1,689 s (28.2 minutes) of wall time and 9,633 s (160.5
+CPU-minutes) of user time on this machine's 8 cores, at the edge of the 30 minutes and about 160
+CPU-minutes that CI is held to. The clean-clone run just before it, at 34bfd79 with the same benches and
+circuit, took 1,579 s and 154 CPU-minutes, which is this machine's spread from run to run. Earlier runs of
+the configurations on the machine of that time took 1,199 to 1,331 s and 121 to 136 CPU-minutes, with five
+tone runs where there are now seven. Each run takes longer here: a tt ring-down of the extracted int_bp ran
+in 149 s as drawn before the repair of its wiring and in 160 s as drawn now, the two started together on
+this machine, against 103 s a ring-down in the run at 129b777. On a 2-core machine the same work would take
+at least 80 minutes of simulation, inside CI's limit of 120 minutes.
 
 | configuration | bench | runs | CPU-minutes |
 |---|---|---|---|
-| isebiq | trim (5 corners, 5 mismatch samples) | 10 | 46.0 |
-| isebiq | tone | 5 | 33.6 |
-| isebiq | tone_cm (the hd3_cm rows) | 2 | 10.2 |
-| int_bp | trim | 5 | 16.8 |
-| isebiq | model | 5 | 13.6 |
-| isebiq | ringdown | 5 | 13.1 |
-| isebiq | powerup | 5 | 9.6 |
+| isebiq | trim (5 corners, 5 mismatch samples) | 10 | 43.5 |
+| isebiq | tone | 5 | 36.6 |
+| int_bp | trim | 5 | 22.6 |
+| isebiq | model | 5 | 14.1 |
+| isebiq | ringdown | 5 | 11.5 |
+| isebiq | tone_cm (the hd3_cm rows) | 2 | 10.8 |
+| isebiq | powerup | 5 | 10.1 |
 | isebiq | clkgen | 5 | 4.4 |
-| isebiq | probe | 1 | 2.4 |
-| isebiq | noise, startup, power, ota_ac, tgate_ron | 21 | 2.2 |
-| isebiq | planted faults (startup, ota_ac) | 10 | 0.8 |
-| both | netlists, layout, DRC, LVS, extraction, the layout fault, tests | - | about 1.4 |
+| isebiq | probe | 1 | 2.6 |
+| isebiq | noise, startup, power, ota_ac, tgate_ron | 21 | 1.9 |
+| isebiq | planted faults (startup, ota_ac) | 10 | 0.9 |
+| both | netlists, layout, DRC, LVS, extraction, the layout fault, tests | - | about 1.6 |
 
 Each run's CPU time is read from its run folder's file times (one ngspice run on one thread at a time), and
 the last row is the rest of the user time. The levers, each measured and recorded in

@@ -75,7 +75,7 @@ Sampled anywhere in p2, the output carries the step and then C13's charge and re
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run, `.ci/run` on a clean clone at commit 34bfd79,
+All figures in this section come from one CI run, `.ci/run` on a clean clone at commit 2934bf7,
 2026-12-26. It ran `signoff run signoff/isebiq.toml`, which ended SIGNOFF OPEN with 31 of 32 spec items met
 and ota_gbw the one open row, and `signoff run signoff/int_bp.toml`, which ended SIGNOFF PASS. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap

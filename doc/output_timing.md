@@ -11,4 +11,4 @@ Written by `make timing` (isebiq/timing.py) from the ring-down runs of a finishe
 | ff_cold | 23.0 | 0.79 | 68.0 |
 | worst | 37.9 | 0.79 | 73.5 |
 
-Read from `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/tmp/tmp.n0I24uAICu/isebiq/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
+Read from `/tmp/tmp.5z79fKO07o/isebiq/build/signoff/isebiq/spec/ringdown/tt/ringdown.txt`, `/tmp/tmp.5z79fKO07o/isebiq/build/signoff/isebiq/spec/ringdown/ss_cold/ringdown.txt`, `/tmp/tmp.5z79fKO07o/isebiq/build/signoff/isebiq/spec/ringdown/ss_hot/ringdown.txt`, `/tmp/tmp.5z79fKO07o/isebiq/build/signoff/isebiq/spec/ringdown/ff_hot/ringdown.txt`, `/tmp/tmp.5z79fKO07o/isebiq/build/signoff/isebiq/spec/ringdown/ff_cold/ringdown.txt`.
