@@ -122,7 +122,7 @@ The one open row, the OTA's GBW budget at ss_hot with its three recorded attempt
 The clean-clone run above (`.ci/run` under `/usr/bin/time -v`, cloned into an empty temporary folder with
 an empty HOME, both configurations) took 1,689 s (28.2 minutes) of wall time and 9,633 s (160.5
 CPU-minutes) of user time on this machine's 8 cores, at the edge of the 30 minutes and about 160
-CPU-minutes that CI is held to. The clean-clone run just before it, at 34bfd79 with the same benches and
+CPU-minutes that CI is held to. The clean-clone run just before it, at 34bfd79 with the same runs and
 circuit, took 1,579 s and 154 CPU-minutes, which is this machine's spread from run to run. Earlier runs of
 the configurations on the machine of that time took 1,199 to 1,331 s and 121 to 136 CPU-minutes, with five
 tone runs where there are now seven. Each run takes longer here: a tt ring-down of the extracted int_bp ran
